@@ -35,7 +35,8 @@ def trim_pins(stage):
 
 
 CONTROL_PINS = (trim_pins(1) + trim_pins(2) + trim_pins(3)
-                + ["half1", "half2", "half3"] + [f"steer{u}" for u in range(8)] + ["cal"])
+                + ["half1", "half2", "half3"] + [f"steer{u}" for u in range(8)] + ["cal"]
+                + ["preset2", "preset3", "preset4"])
 
 
 # ------------------------------------------------------------------------------

@@ -159,11 +159,11 @@ xbias    vdd 0 iref nsink vbn vbp vmid pcas pcomp ninv pinv ibias cmd_bias
 * trim code 32, half leg off, no unit steered
 vtrim5   t5    0     {{vdd}}
 xdut     vdd 0 yin yout b nsink vbn vbp vmid pcas pcomp ninv pinv
-+ 0 0 0 0 0 t5 0 0 0 0 0 0 0 0 0 cmd_stage_trim
++ 0 0 0 0 0 t5 0 0 0 0 0 0 0 0 0 0 cmd_stage_trim
 
 * next-stage load through a 0 V ammeter
 vammeter yout  ynext 0
-xnext    vdd 0 ynext ylast bnext nsink vbn vbp vmid pcas pcomp ninv pinv cmd_stage
+xnext    vdd 0 ynext ylast bnext nsink vbn vbp vmid pcas pcomp ninv pinv 0 cmd_stage
 xlast    vdd 0 ylast blast nsink vbn vbp vmid pcomp ninv pinv cmd_stage_last
 
 * kit logic input on b

@@ -41,11 +41,11 @@ def circuit(corner):
         "xinput vdd 0 vin x_out ibias_in cal cmd_input",
         "vx x_out x_in 0",
         f"xstage1 vdd 0 x_in y1_out b1 {bus} " + " ".join(pins[:7])
-        + " " + " ".join(f"steer{u}" for u in range(8)) + " cmd_stage_trim",
+        + " " + " ".join(f"steer{u}" for u in range(8)) + " 0 cmd_stage_trim",
         "vy1 y1_out y1_in 0",
         "isink y1_in 0 0",
-        f"xstage2 vdd 0 y1_in y2 b2 {bus} {mid} 0 " + " ".join(["0"] * 8) + " cmd_stage_trim",
-        f"xstage3 vdd 0 y2 y3 b3 {bus} {mid} 0 " + " ".join(["0"] * 8) + " cmd_stage_trim",
+        f"xstage2 vdd 0 y1_in y2 b2 {bus} {mid} 0 " + " ".join(["0"] * 9) + " cmd_stage_trim",
+        f"xstage3 vdd 0 y2 y3 b3 {bus} {mid} 0 " + " ".join(["0"] * 9) + " cmd_stage_trim",
         "xstage4 vdd 0 y3 b4 nsink vbn vbp vmid pcomp ninv pinv cmd_stage_last",
     ]
     return "\n".join(lines)

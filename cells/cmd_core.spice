@@ -5,7 +5,7 @@
 .subckt cmd_core vdd vss vin iref x_out x_in y1_out y1_in b1 b2 b3 b4 b5 b6 b7 b8
 + trim1_0 trim1_1 trim1_2 trim1_3 trim1_4 trim1_5 trim2_0 trim2_1 trim2_2 trim2_3
 + trim2_4 trim2_5 trim3_0 trim3_1 trim3_2 trim3_3 trim3_4 trim3_5 half1 half2 half3
-+ steer0 steer1 steer2 steer3 steer4 steer5 steer6 steer7 cal
++ steer0 steer1 steer2 steer3 steer4 steer5 steer6 steer7 cal preset2 preset3 preset4
 
 * ------------------------------------------------------------------------------
 * Bias bank and input follower
@@ -21,22 +21,23 @@ xinput vdd vss vin x_out ibias_in cal cmd_input
 * stage 1 holds the calibration injector, its steerable sink units
 xstage1 vdd vss x_in y1_out b1 nsink vbn vbp vmid pcas pcomp ninv pinv trim1_0 trim1_1
 + trim1_2 trim1_3 trim1_4 trim1_5 half1 steer0 steer1 steer2 steer3 steer4 steer5 steer6
-+ steer7 cmd_stage_trim
++ steer7 vss cmd_stage_trim
 
 * steering tied off in stages 2 and 3
 xstage2 vdd vss y1_in y2 b2 nsink vbn vbp vmid pcas pcomp ninv pinv trim2_0 trim2_1
-+ trim2_2 trim2_3 trim2_4 trim2_5 half2 vss vss vss vss vss vss vss vss cmd_stage_trim
++ trim2_2 trim2_3 trim2_4 trim2_5 half2 vss vss vss vss vss vss vss vss preset2 cmd_stage_trim
 xstage3 vdd vss y2 y3 b3 nsink vbn vbp vmid pcas pcomp ninv pinv trim3_0 trim3_1 trim3_2
-+ trim3_3 trim3_4 trim3_5 half3 vss vss vss vss vss vss vss vss cmd_stage_trim
++ trim3_3 trim3_4 trim3_5 half3 vss vss vss vss vss vss vss vss preset3
++ cmd_stage_trim
 
 * ------------------------------------------------------------------------------
 * Untrimmed stages
 * ------------------------------------------------------------------------------
 
-xstage4 vdd vss y3 y4 b4 nsink vbn vbp vmid pcas pcomp ninv pinv cmd_stage
-xstage5 vdd vss y4 y5 b5 nsink vbn vbp vmid pcas pcomp ninv pinv cmd_stage
-xstage6 vdd vss y5 y6 b6 nsink vbn vbp vmid pcas pcomp ninv pinv cmd_stage
-xstage7 vdd vss y6 y7 b7 nsink vbn vbp vmid pcas pcomp ninv pinv cmd_stage
+xstage4 vdd vss y3 y4 b4 nsink vbn vbp vmid pcas pcomp ninv pinv preset4 cmd_stage
+xstage5 vdd vss y4 y5 b5 nsink vbn vbp vmid pcas pcomp ninv pinv vss cmd_stage
+xstage6 vdd vss y5 y6 b6 nsink vbn vbp vmid pcas pcomp ninv pinv vss cmd_stage
+xstage7 vdd vss y6 y7 b7 nsink vbn vbp vmid pcas pcomp ninv pinv vss cmd_stage
 xstage8 vdd vss y7 b8 nsink vbn vbp vmid pcomp ninv pinv cmd_stage_last
 
 * ------------------------------------------------------------------------------

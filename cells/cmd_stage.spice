@@ -73,7 +73,7 @@ xms4_13       p4_12     nsink    vss       vss   sky130_fd_pr__nfet_01v8 w=0.7 l
 .ends cmd_stage_sink
 
 * ==============================================================================
-.subckt cmd_stage vdd vss yin yout b nsink vbn vbp vmid pcas pcomp ninv pinv
+.subckt cmd_stage vdd vss yin yout b nsink vbn vbp vmid pcas pcomp ninv pinv preset
 
 * ------------------------------------------------------------------------------
 * R/2 sink

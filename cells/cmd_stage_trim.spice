@@ -36,7 +36,7 @@ xms24 s23    nsink vss    vss sky130_fd_pr__nfet_01v8 w=0.7 l=20 ad=0.203 as=0.2
 .ends cmd_stage_trim_sink_unit
 
 .subckt cmd_stage_trim vdd vss yin yout b nsink vbn vbp vmid pcas pcomp ninv pinv
-+ t0 t1 t2 t3 t4 t5 half u0 u1 u2 u3 u4 u5 u6 u7
++ t0 t1 t2 t3 t4 t5 half u0 u1 u2 u3 u4 u5 u6 u7 preset
 
 * ------------------------------------------------------------------------------
 * R/2 sink, eight steerable R/16 units
