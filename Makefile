@@ -62,8 +62,10 @@ test-rtl: $(RTL_IMAGES)
 
 # Keep lpflow cells out because they carry extra supply pins in the kit.
 # Buffer the clock in two stages, because its pin may have 100 ns edges and a
-# slow edge on 48 flip-flop clock pins races data through them. Mark the
-# kit's clock pins first, since read_liberty leaves them unmarked.
+# slow edge on 50 flip-flop clock pins races data through them. Mark the
+# kit's clock pins first, since read_liberty leaves them unmarked. Name every
+# cell before writing, so the Verilog and JSON netlists share cell names and
+# the power bench can load the flip-flop states found in Icarus.
 SYNTH_SCRIPT = \
 	read_liberty -lib $(CELLS_LIB); \
 	read_slang $(RTL) --top cmd_logic; \
@@ -78,6 +80,7 @@ SYNTH_SCRIPT = \
 	insbuf -buf sky130_fd_sc_hd__buf_1 A X; \
 	opt_clean -purge; \
 	check -assert; \
+	rename -enumerate; \
 	tee -o build/synth/cmd_logic.stat stat -liberty $(CELLS_LIB); \
 	write_verilog -noattr build/synth/cmd_logic.v; \
 	write_json build/synth/cmd_logic.json
@@ -89,10 +92,11 @@ build/synth/cmd_logic.v build/synth/cmd_logic.json &: $(RTL) Makefile
 	@mkdir -p build/synth
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p '$(SYNTH_SCRIPT)'
 
-build/synth/cmd_logic.spice build/synth/cmd_logic_cells.spice &: build/synth/cmd_logic.json \
-        tools/replay/netlist_spice.py
+build/synth/cmd_logic.spice build/synth/cmd_logic_cells.spice build/synth/cmd_logic_flops.txt &: \
+        build/synth/cmd_logic.json tools/replay/netlist_spice.py
 	$(PYTHON) tools/replay/netlist_spice.py build/synth/cmd_logic.json $(CELLS_SPICE) cmd_logic \
-	    build/synth/cmd_logic.spice --cells build/synth/cmd_logic_cells.spice
+	    build/synth/cmd_logic.spice --cells build/synth/cmd_logic_cells.spice \
+	    --flops build/synth/cmd_logic_flops.txt
 
 # ------------------------------------------------------------------------------
 # Gate-level tests
@@ -128,8 +132,14 @@ define run_deck
 	@grep -Eq '^ready_ms = [0-9]' build/logic/$(2).log
 endef
 
+# Expect the deck's codes, six presets a line, and ready 165 edges after por_n
+SMOKE_EXPECTED = trim1 = 27|trim2 = 40|trim3 = 13|preset_pulses2 = 6|preset_pulses3 = 6|preset_pulses4 = 6
+
 cosim-smoke: rtl
 	$(call run_deck,benches/logic/cosim_smoke.sp,cosim_smoke)
+	@test $$(grep -cxE '$(SMOKE_EXPECTED)' build/logic/cosim_smoke.log) -eq 6
+	@awk '/^ready_ms = / { found = 1; ok = ($$3 > 5.0 && $$3 < 5.04) } \
+	    END { exit !(found && ok) }' build/logic/cosim_smoke.log
 
 clean:
 	rm -rf build/rtl build/synth build/logic
@@ -156,11 +166,23 @@ tools:
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# Run every configuration, then fail if any verdict failed
+# Run every configuration side by side, each into its own log, then print the
+# logs in turn and fail if any verdict failed. The small configurations fill
+# the cores that the long benches of cmd_adc leave idle near its end.
 signoff: setup rtl synth
-	@status=0; \
+	@mkdir -p build/logs
+	@for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    ( if signoff run $$config > build/logs/$$name.log 2>&1; \
+	      then echo 0; else echo 1; fi > build/logs/$$name.status ) & \
+	done; \
+	wait; \
+	status=0; \
 	for config in $(CONFIGS); do \
-	    signoff run $$config || status=1; \
+	    name=$$(basename $$config .toml); \
+	    echo "== signoff run $$config"; \
+	    cat build/logs/$$name.log; \
+	    test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
 	done; \
 	exit $$status
 

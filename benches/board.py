@@ -8,6 +8,7 @@ writes, runs and reads ngspice decks in the bench's own folder."""
 
 import os
 import re
+import resource
 import subprocess
 import sys
 
@@ -79,9 +80,52 @@ def core_instance():
             + " ".join(CONTROL_PINS) + " cmd_core")
 
 
-def board(corner, vin, levels, drivers=None):
+def front_chain(stages):
+    """Bias, follower and stages 1 to stages wired as in cmd_core, with the
+    last of them loaded by a last stage; the bits beyond are tied low.
+    Benches that read only the front of the chain run this instead of
+    cmd_core, because every stage is hundreds of transistors."""
+    if not 1 <= stages <= 4:
+        raise ValueError("front_chain: one to four stages")
+    bias = "nsink vbn vbp vmid pcas pcomp ninv pinv"
+    steer = " ".join(f"steer{u}" for u in range(8))
+    tied = " ".join(["vss"] * 8)
+    inputs = {1: "x_in", 2: "y1_in", 3: "y2", 4: "y3"}
+    outputs = {1: "y1_out", 2: "y2", 3: "y3", 4: "y4"}
+    lines = [f"xbias   vdd vss iref {bias} ibias_in cmd_bias",
+             "xinput  vdd vss vin x_out ibias_in cal cmd_input"]
+    for stage in range(1, stages + 1):
+        head = f"xstage{stage} vdd vss {inputs[stage]} {outputs[stage]} b{stage} {bias}"
+        if stage == 1:
+            lines.append(f"{head} " + " ".join(trim_pins(1)) + f" half1\n+ {steer} vss cmd_stage_trim")
+        elif stage < 4:
+            lines.append(f"{head} " + " ".join(trim_pins(stage))
+                         + f" half{stage}\n+ {tied} preset{stage} cmd_stage_trim")
+        else:
+            lines.append(f"{head} preset4 cmd_stage")
+    load = "y1_in" if stages == 1 else outputs[stages]
+    lines.append(f"xstage{stages + 1} vdd vss {load} b{stages + 1} nsink vbn vbp vmid pcomp ninv pinv"
+                 " cmd_stage_last")
+    lines.append("* wire loads as in cmd_core")
+    wires = {"x_out": 3, "x_in": 3, "y1_out": 3, "y1_in": 3, "y2": 5, "y3": 5, "y4": 5}
+    used = ["x_out", "x_in", "y1_out", "y1_in"] + [outputs[k] for k in range(2, stages + 1)]
+    lines += [f"cw_{net:6s} {net:6s} vss {wires[net]}f" for net in used]
+    lines += [f"cw_{net:6s} {net:6s} vss 30f" for net in bias.split()]
+    lines.append("* comparator bits that the chain leaves out")
+    lines += [f"rtie_b{k} b{k} vss 1k" for k in range(stages + 2, 9)]
+    return "\n".join(lines)
+
+
+def calibration_chain():
+    """Every node that the three searches read: stages 1 to 4 and a load."""
+    return front_chain(4)
+
+
+def board(corner, vin, levels, drivers=None, core=None, signal=None):
     """Bench around cmd_core. levels maps each control pin to 0 or 1;
-    drivers may give a pin its own source line (for timed edges)."""
+    drivers may give a pin its own source line (for timed edges); core
+    may replace the cmd_core instance by another circuit on the same nets;
+    signal may replace the input source line."""
     drivers = drivers or {}
     lines = [
         "* supplies and reference",
@@ -91,7 +135,7 @@ def board(corner, vin, levels, drivers=None):
         f"iref    vdd  iref {R}",
         "",
         "* input behind the source impedance",
-        f"vsignal signal 0 dc {vin} ac 1",
+        signal or f"vsignal signal 0 dc {vin} ac 1",
         f"rsource signal vin {SOURCE_OHM}",
         "",
         "* ammeters",
@@ -110,7 +154,7 @@ def board(corner, vin, levels, drivers=None):
     lines += ["", "* comparator bits into kit inputs"]
     for k in range(1, 9):
         lines.append(f"xl_b{k} b{k} vss vss vddl vddl l_b{k} sky130_fd_sc_hd__buf_1")
-    lines += ["", core_instance()]
+    lines += ["", core or core_instance()]
     return "\n".join(lines)
 
 
@@ -201,16 +245,68 @@ def run(corner, name, text, minutes=30):
     log = result.stdout + result.stderr
     with open(os.path.join(corner.folder, f"{name}.log"), "w") as handle:
         handle.write(log)
-    # The Icarus shim reports a retracted analog step as a time reversal
-    # and carries on with the logic a fraction of a step ahead.
-    checked = re.sub(r"^Error: time reversal .* in Icarus Shim VPI!$", "", log,
-                     flags=re.MULTILINE)
-    fatal = re.search(r"^(Error|.*fatal|.*simulation\(s\) aborted|.*Timestep too small)",
-                      checked, re.MULTILINE | re.IGNORECASE)
-    if result.returncode != 0 or fatal:
+    if result.returncode != 0 or fatal_line(log):
         tail = "\n".join(log.splitlines()[-25:])
         sys.exit(f"board: {name} failed\n{tail}")
     return log
+
+
+def run_all(corner, decks, minutes=30):
+    """Run several decks side by side, each in a folder of its own under the
+    bench folder with one ngspice thread; return their logs by name."""
+    started = {}
+    for name, text in decks.items():
+        folder = os.path.join(corner.folder, name)
+        os.makedirs(folder, exist_ok=True)
+        with open(os.path.join(folder, ".spiceinit"), "w") as handle:
+            handle.write(SPICEINIT)
+        path = os.path.join(folder, f"{name}.sp")
+        with open(path, "w") as handle:
+            handle.write(text)
+        log = open(os.path.join(folder, f"{name}.log"), "w")
+        started[name] = (subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=log,
+                                          stderr=subprocess.STDOUT), log)
+    failed = []
+    for name, (process, log) in started.items():
+        try:
+            process.wait(timeout=60 * minutes)
+        except subprocess.TimeoutExpired:
+            process.kill()
+            process.wait()
+            failed.append(f"{name} ran out of time")
+        log.close()
+    logs = {}
+    for name, (process, _) in started.items():
+        with open(os.path.join(corner.folder, name, f"{name}.log")) as handle:
+            logs[name] = handle.read()
+        if process.returncode != 0 or fatal_line(logs[name]):
+            tail = "\n".join(logs[name].splitlines()[-15:])
+            failed.append(f"{name} failed\n{tail}")
+    if failed:
+        sys.exit("board: " + "\n".join(failed))
+    return logs
+
+
+def fatal_line(log):
+    """First line of a log that voids the run, or None.
+
+    The Icarus shim reports a retracted analog step as a time reversal and
+    carries on with the logic a fraction of a step ahead, so that one
+    message is let through."""
+    checked = re.sub(r"^Error: time reversal .* in Icarus Shim VPI!$", "", log,
+                     flags=re.MULTILINE)
+    found = re.search(r"^(Error|.*fatal|.*simulation\(s\) aborted|.*Timestep too small).*$",
+                      checked, re.MULTILINE | re.IGNORECASE)
+    return found.group(0) if found else None
+
+
+def print_cpu():
+    """CPU minutes of this bench so far, its ngspice runs included."""
+    spent = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        spent += usage.ru_utime + usage.ru_stime
+    print(f"cpu_minutes = {spent / 60:.2f}")
 
 
 def figures(log, names):
@@ -287,7 +383,8 @@ def print_bits(prefix):
 CLOCK_HZ   = 32768
 CLOCK_OHM  = 1e3
 CLOCK_EDGE = 100e-9
-LOGIC_PINS = (["ready", "cal"] + [f"steer{u}" for u in range(7, -1, -1)]
+LOGIC_PINS = (["ready", "cal"] + [f"preset{n}" for n in (4, 3, 2)]
+              + [f"steer{u}" for u in range(7, -1, -1)]
               + [f"half{k}" for k in (3, 2, 1)]
               + [f"trim{s}_{b}" for s in (3, 2, 1) for b in range(5, -1, -1)]
               + [f"gray{b}" for b in range(7, -1, -1)] + [f"code{b}" for b in range(7, -1, -1)])
@@ -335,18 +432,16 @@ def cosim_logic(corner):
     return "\n".join(lines)
 
 
-def logic_board(corner, vin, release, supply=None, signal=None):
+def logic_board(corner, vin, release, supply=None, signal=None, core=None):
     """Bench around cmd_core with the controller acting: clock and reset
     through 1 kOhm with 100 ns edges, por_n released at time release."""
-    text = board(corner, vin, reset_levels())
+    text = board(corner, vin, reset_levels(), core=core, signal=signal)
     kept = []
     for line in text.splitlines():
         if line.startswith(("vd_", "xd_")):
             continue
         if supply and line.startswith(("vsupply ", "vlogic ")):
             line = line.split(" 0 ")[0] + f" 0 {supply}"
-        if signal and line.startswith("vsignal "):
-            line = signal
         kept.append(line)
     period = 1 / CLOCK_HZ
     kept += ["",
@@ -372,6 +467,56 @@ def print_trims(prefix="found"):
                          f" * (v(trim{stage}_{bit})[last] gt middle)")
         lines.append(f'echo "{prefix}_code{stage} = $&{prefix}{stage}"')
     return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Calibration
+# ------------------------------------------------------------------------------
+
+SUPPLY_RAMP = 10e-6
+CROSSING_V  = 1.6
+RESET_DELAY = 0.2e-3
+READY_LIMIT = 6.5e-3
+POWERUP_STEP = 2e-6
+
+
+def calibrate(corner, core=None, vin=0.8):
+    """Power-up and the controller's own calibration in d_cosim: the supply
+    ramps from 0 in 10 us, por_n rises 0.2 ms after the supply crosses 1.6 V,
+    and the run stops when ready rises. Runs on the calibration circuit
+    unless core is given. Returns the stored codes by stage and the ready
+    time from the crossing.
+
+    Benches that need trims call this first and then run with the codes
+    held static, because once ready is high nothing moves them. Starting
+    from the supply ramp also spares the whole-chain operating point, which
+    needs minutes of gmin stepping."""
+    if corner.vdd <= CROSSING_V:
+        sys.exit("board: the corner's supply does not reach the crossing level")
+    crossing = SUPPLY_RAMP * CROSSING_V / corner.vdd
+    supply = f"pwl(0 0 {SUPPLY_RAMP} {corner.vdd})"
+    text = f"""* power-up and calibration with the controller acting
+{includes(corner)}
+{logic_board(corner, vin, crossing + RESET_DELAY, supply=supply, core=core or calibration_chain())}
+.options gmin=1e-15 klu
+.control
+save v(vdd) v(ready) {" ".join(f"v(trim{s}_{b})" for s in (1, 2, 3) for b in range(6))}
+stop when v(ready) > {corner.vdd / 2}
+tran {POWERUP_STEP} {READY_LIMIT} uic
+let ready_at = time[length(time) - 1]
+echo "ready_at_s = $&ready_at"
+let ready_level = v(ready)[length(time) - 1]
+echo "ready_level = $&ready_level"
+{print_trims()}
+.endc
+.end
+"""
+    log = run(corner, "calibration", text, minutes=40)
+    found = figures(log, ["ready_at_s", "ready_level"] + [f"found_code{s}" for s in (1, 2, 3)])
+    if found["ready_level"] < corner.vdd / 2 or found["ready_at_s"] >= READY_LIMIT * 0.999:
+        sys.exit(f"board: ready did not rise within {READY_LIMIT * 1e3:.1f} ms")
+    codes = {s: int(found[f"found_code{s}"]) for s in (1, 2, 3)}
+    return codes, found["ready_at_s"] - crossing
 
 
 # ------------------------------------------------------------------------------

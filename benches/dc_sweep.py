@@ -2,23 +2,28 @@
 # ==============================================================================
 # dc_sweep.py : calibrated transfer, missing codes and DNL
 # ==============================================================================
-"""Lets the controller calibrate the core in d_cosim, then ramps the input
-slowly up and back down across the range where the x-line ammeter reads 0 to
-R, with the trims that the controller found. Transition levels are the mean
-of the rising and falling ramps (20 us per LSB each), which cancels the
-chain's first-order lag; the hysteresis between the two is printed.
-DNL uses the end-point LSB over the 254 inner codes.
+"""Lets the controller calibrate in d_cosim on the calibration circuit, then
+ramps the input of the whole chain slowly up and back down with the stored
+trims held static by kit buffers, with no clock and no co-simulation.
+Transition levels are the mean of the rising and falling ramps, which
+cancels the chain's first-order lag; the hysteresis between the two is
+printed. DNL uses the end-point LSB over the 254 inner codes.
 
-Near a fold of stage 1 or stage 2 the stage output runs at a few hundred
-picoamperes and its mirror follows slowly, so the ramps slow down there
-(FOLDS); without this both ramps skip codes 127 and 128. The input holds
-below the range for 0.8 ms after ready before the rising ramp. The follower,
-cut off below the range, still turns on late, so the rising levels of codes
-1 to 25 lag by up to 22 LSB and their averaged levels carry part of it.
+Near a fold of stage n the mirrors of stages 1 to n carry little current
+and follow slowly, with a lag that grows as the inverse of the distance from
+the fold. The ramp therefore slows as that inverse too, so the lag in LSB
+stays nearly constant and changes gradually from code to code; a step in
+the ramp rate would put a step in lag onto one code.
 
-An operating point of the whole chain needs gmin stepping and costs tens of
-seconds, so a point-by-point DC sweep of 5,000 points does not fit a run; the
-quasi-static ramp is the DC sweep here, and its hysteresis is printed."""
+The sweep is split into two segments run side by side, each from its own
+operating point, a hold of 100 us before the ramps and a lead-in of a few
+LSB at both ends. After its
+ramps each segment moves to one of the headroom codes and holds there, and
+Vds - Vdsat of every transistor is printed from that settled state.
+
+An operating point of the whole chain needs gmin stepping and costs
+minutes, and a .dc sweep of it falls back to gmin stepping at most points,
+so the quasi-static ramp is the DC sweep here."""
 
 import os
 import sys
@@ -27,15 +32,18 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import board      # noqa: E402
 import measure    # noqa: E402
 
-RELEASE     = 50e-6
-CALIBRATED  = 4.5e-3
-LSB_TIME    = 20e-6
-SETTLE      = 0.8e-3
-FOLDS       = ((128, 4, 300e-6), (64, 2, 80e-6), (192, 2, 80e-6))
-MARGIN_LSB  = 4
-NOMINAL_LSB = 0.8 / 256
+BASE_TIME   = 20e-6
+FOLD_TIME   = 128e-6
+FOLD_STAGES = 3
+NEAREST_LSB = 0.5
+KNOT_LSB    = 0.25
+LEAD_LSB    = 4
+CUT_LSB     = 8
 STEP        = 5e-6
 HEADROOM_AT = (16, 240)
+START_HOLD  = 100e-6
+TAIL_MOVE   = 200e-6
+TAIL_HOLD   = 200e-6
 
 
 def follower_range(corner):
@@ -66,28 +74,36 @@ wrdata range.dat i(vx)
 # Ramp profile
 # ------------------------------------------------------------------------------
 
+def folds():
+    """(code, weight) of the folds of stages 1 to FOLD_STAGES. A stage-n fold
+    sits at odd multiples of 256 / 2^n, and its mirror carries 2^(n-1) times
+    the current of stage 1 at the same distance, so its lag is that much
+    shorter."""
+    found = []
+    for stage in range(1, FOLD_STAGES + 1):
+        spacing = 256 >> stage
+        found += [(spacing * odd, 1 / 2 ** (stage - 1)) for odd in range(1, 2 ** stage, 2)]
+    return found
+
+
 def lsb_time(position):
-    """Time per LSB at a code position: slow inside a fold's window."""
-    for fold, half_width, slow in FOLDS:
-        if abs(position - fold) < half_width:
-            return slow
-    return LSB_TIME
+    """Time per LSB at a code position, a continuous function of it."""
+    time = BASE_TIME
+    for fold, weight in folds():
+        time += FOLD_TIME * weight / max(abs(position - fold), NEAREST_LSB)
+    return time
 
 
 def ramp_knots(start, stop, low, lsb):
-    """(time, input) corners of the rising ramp from start to stop."""
-    edges = {start, stop}
-    for fold, half_width, _ in FOLDS:
-        for side in (-1, 1):
-            edge = low + (fold + side * half_width) * lsb
-            if start < edge < stop:
-                edges.add(edge)
-    edges = sorted(edges)
+    """(time, input) corners of the rising ramp from start to stop, a knot
+    every KNOT_LSB, each piece taking the time of its middle."""
+    first, last = (start - low) / lsb, (stop - low) / lsb
+    count = max(1, round((last - first) / KNOT_LSB))
+    width = (last - first) / count
     knots, time = [(0.0, start)], 0.0
-    for first, second in zip(edges, edges[1:]):
-        middle = ((first + second) / 2 - low) / lsb
-        time += (second - first) / lsb * lsb_time(middle)
-        knots.append((time, second))
+    for k in range(count):
+        time += width * lsb_time(first + (k + 0.5) * width)
+        knots.append((time, low + (first + (k + 1) * width) * lsb))
     return knots
 
 
@@ -109,53 +125,47 @@ def input_at(corners, time):
     return corners[-1][1]
 
 
-def ramp_deck(corner, start, corners):
-    begin = corners[0][0]
+def segment_cuts(count):
+    """Transitions that end each segment; each segment owns the transitions
+    above the previous cut up to its own. Each cut lies at least CUT_LSB
+    from every fold of stages 1 to FOLD_STAGES, where the lag is small, and
+    is the one of those nearest to an equal share of the ramp time."""
+    spent = [0.0]
+    for k in range(256):
+        spent.append(spent[-1] + lsb_time(k + 0.5))
+    quiet = [k for k in range(1, 255)
+             if all(abs(k - fold) >= CUT_LSB for fold, _ in folds())]
+    cuts = []
+    for share in range(1, count):
+        target = spent[-1] * share / count
+        cuts.append(min(quiet, key=lambda k: abs(spent[k] - target)))
+    return sorted(set(cuts)) + [255]
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def ramp_deck(corner, codes, start, corners, settle, names, code):
+    """Both ramps, then a move to the input settle and a hold there, where
+    the headroom of every transistor is printed under the tag code."""
     end = corners[-1][0]
-    points = " ".join(f"{t:.7e} {v:.6f}" for t, v in corners)
-    signal = f"vsignal signal 0 dc {start:.6f} pwl(0 {start:.6f} {points})"
+    tail = [(end + TAIL_MOVE, settle), (end + TAIL_MOVE + TAIL_HOLD, settle)]
+    points = " ".join(f"{t:.7e} {v:.6f}" for t, v in [(0.0, start)] + corners + tail)
     bits = " ".join(f"v(b{k})" for k in range(1, 9))
-    return f"""* calibration, then slow ramps
+    signal = f"vsignal signal 0 dc {start:.6f} pwl({points})"
+    return f"""* slow ramps with the trims held static, then headroom
 {board.includes(corner)}
-{board.logic_board(corner, start, RELEASE, signal=signal)}
+{board.board(corner, start, board.trimmed_levels(codes), signal=signal)}
 .options gmin=1e-15 klu
 .control
-save v(vdd) v(ready) {bits} vx#branch {" ".join(f"v(trim{s}_{b})" for s in (1, 2, 3) for b in range(6))}
-tran {STEP} {end:.7e}
-wrdata ramp.dat v(ready) {bits} vx#branch
-{board.print_trims()}
+save {bits} vx#branch
+tran {STEP} {tail[-1][0]:.7e}
+wrdata ramp.dat {bits} vx#branch
+{board.print_headroom(names, code)}
 .endc
 .end
 """
-
-
-def headroom(corner, codes, low, high):
-    """Vds - Vdsat of every transistor with a drop, the least of two
-    operating points near the ends, with the found trims held (R2)."""
-    groups = board.transistor_groups([corner.netlist,
-                                      os.path.join(board.ROOT, "cells", "cmd_core.spice")])
-    names = [n for group in groups for n in group]
-    lines = []
-    for code in HEADROOM_AT:
-        lines += [f"alter vsignal dc = {board.code_centre(low, high, code):.6f}", "op",
-                  board.print_headroom(names, code)]
-    text = f"""* headroom at two codes
-{board.includes(corner)}
-{board.board(corner, board.code_centre(low, high, HEADROOM_AT[0]), board.trimmed_levels(codes))}
-.options gmin=1e-15
-.control
-{chr(10).join(lines)}
-.endc
-.end
-"""
-    log = board.run(corner, "headroom", text)
-    worst, switches = {}, 0
-    for code in HEADROOM_AT:
-        margins, count = board.read_headroom(log, groups, code)
-        switches = max(switches, count)
-        for name, margin in margins.items():
-            worst[name] = min(worst.get(name, margin), margin)
-    return worst, switches
 
 
 def short(name):
@@ -163,65 +173,110 @@ def short(name):
     return ".".join(name.split(".")[2:-1])
 
 
-def main():
-    corner = board.Corner()
-    low, high = follower_range(corner)
-    lsb = (high - low) / 256
-    start, stop = low - MARGIN_LSB * lsb, high + MARGIN_LSB * lsb
-    knots = ramp_knots(start, stop, low, lsb)
-    begin = RELEASE + CALIBRATED + SETTLE
-    corners = both_ramps(knots, begin)
-    top, end = begin + knots[-1][0], corners[-1][0]
-    text = ramp_deck(corner, start, corners)
-    log = board.run(corner, "ramp", text, minutes=120)
-    found = board.figures(log, [f"found_code{s}" for s in (1, 2, 3)])
+# ------------------------------------------------------------------------------
+# Levels
+# ------------------------------------------------------------------------------
 
-    columns = measure.read_table(os.path.join(corner.folder, "ramp.dat"), 10)
-    times, ready = columns[0], columns[1]
-    if measure.value_at(times, ready, RELEASE + CALIBRATED) < corner.vdd / 2:
-        sys.exit("dc_sweep: ready had not risen when the ramp began")
+def segment_levels(corner, path, corners, owned):
+    """Rising and falling levels of the transitions a segment owns, the codes
+    each ramp reached, and the x-line samples of the rising ramp."""
+    columns = measure.read_table(path, 9)
+    times = columns[0]
     inputs = [input_at(corners, t) for t in times]
-    words = [measure.bits_to_code(measure.voltages_to_bits([columns[k][i] for k in range(2, 10)],
+    words = [measure.bits_to_code(measure.voltages_to_bits([columns[k][i] for k in range(1, 9)],
                                                            corner.vdd))
              for i in range(len(times))]
-    rising, codes_up = measure.ramp_levels(times, inputs, words, begin, top, False)
-    falling, codes_down = measure.ramp_levels(times, inputs, words, top, end, True)
+    top = corners[len(corners) // 2][0]
+    rising, seen_up = measure.ramp_levels(times, inputs, words, corners[0][0], top, False)
+    falling, seen_down = measure.ramp_levels(times, inputs, words, top, corners[-1][0], True)
+    x_line = [(inputs[i], columns[9][i]) for i in range(len(times))
+              if corners[0][0] <= times[i] <= top]
+    # A level at either end of its ramp means the code was already past it
+    # when the ramp began, or never reached it.
+    for k in owned:
+        for level in (rising[k - 1], falling[k - 1]):
+            if not corners[0][1] < level < corners[len(corners) // 2][1]:
+                raise ValueError(f"transition {k} lies at an end of its ramp")
+    return ({k: rising[k - 1] for k in owned}, {k: falling[k - 1] for k in owned},
+            set(seen_up), set(seen_down), x_line)
+
+
+def main():
+    corner = board.Corner()
+    codes, _ = board.calibrate(corner)
+    low, high = follower_range(corner)
+    lsb = (high - low) / 256
+
+    groups = board.transistor_groups([corner.netlist,
+                                      os.path.join(board.ROOT, "cells", "cmd_core.spice")])
+    names = [n for group in groups for n in group]
+    decks, plans, first = {}, {}, 1
+    for index, cut in enumerate(segment_cuts(len(HEADROOM_AT))):
+        start = low + (first - LEAD_LSB) * lsb
+        stop = low + (cut + LEAD_LSB) * lsb
+        corners = both_ramps(ramp_knots(start, stop, low, lsb), START_HOLD)
+        settle = board.code_centre(low, high, HEADROOM_AT[index])
+        decks[f"ramp{index}"] = ramp_deck(corner, codes, start, corners, settle, names,
+                                          HEADROOM_AT[index])
+        plans[f"ramp{index}"] = (corners, range(first, cut + 1))
+        first = cut + 1
+    logs = board.run_all(corner, decks, minutes=80)
+
+    rising, falling, seen_up, seen_down, x_line = {}, {}, set(), set(), []
+    for name, (corners, owned) in plans.items():
+        up, down, reached_up, reached_down, samples = segment_levels(
+            corner, os.path.join(corner.folder, name, "ramp.dat"), corners, owned)
+        rising.update(up)
+        falling.update(down)
+        seen_up |= reached_up
+        seen_down |= reached_down
+        x_line += samples
+    rising = [rising[k] for k in range(1, 256)]
+    falling = [falling[k] for k in range(1, 256)]
     levels = [(a + b) / 2 for a, b in zip(rising, falling)]
     errors = measure.dnl(levels)
     # A code is missing where the averaged ramps give it no width, or where
     # neither ramp reached it; a glitch on one ramp alone does not count.
-    unseen = set(measure.missing_codes(codes_up)) & set(measure.missing_codes(codes_down))
+    unseen = set(measure.missing_codes(seen_up)) & set(measure.missing_codes(seen_down))
     missing = sorted(unseen | {code for code, error in enumerate(errors, 1) if error <= -1})
-    x_line = [(inputs[i], columns[10][i]) for i in range(len(times)) if begin <= times[i] <= top]
+    x_line.sort()
     range_low, range_high = measure.range_ends([v for v, _ in x_line], [i for _, i in x_line], board.R)
+    hysteresis = [abs(a - b) / lsb for a, b in zip(rising, falling)]
+    order = sorted(range(len(errors)), key=lambda k: -abs(errors[k]))
 
     for stage in (1, 2, 3):
-        print(f"trim{stage}_code = {int(found[f'found_code{stage}'])}")
+        print(f"trim{stage}_code = {codes[stage]}")
     print(f"range_low_v = {range_low:.5f}")
     print(f"range_high_v = {range_high:.5f}")
     print(f"lsb_mv = {(levels[-1] - levels[0]) / 254 * 1e3:.4f}")
-    print(f"hysteresis_lsb = {max(abs(a - b) for a, b in zip(rising, falling)) / lsb:.4f}")
+    print(f"hysteresis_lsb = {max(hysteresis):.4f}")
+    print(f"hysteresis_worst_code = {hysteresis.index(max(hysteresis)) + 1}")
     print(f"missing_codes = {len(missing)}")
-    print(f"dnl_abs_max_lsb = {max(abs(e) for e in errors):.4f}")
-    print(f"dnl_worst_lsb = {measure.worst(errors):.4f}")
-    worst_code = max(range(len(errors)), key=lambda k: abs(errors[k])) + 1
-    print(f"dnl_worst_code = {worst_code}")
+    print(f"dnl_abs_max_lsb = {abs(errors[order[0]]):.4f}")
+    print(f"dnl_worst_lsb = {errors[order[0]]:.4f}")
+    print(f"dnl_worst_code = {order[0] + 1}")
+    print("worst codes: " + "  ".join(f"{k + 1} {errors[k]:+.3f}" for k in order[:6]))
     print("missing: " + (" ".join(str(c) for c in missing[:40]) or "none"))
 
-    codes = {s: int(found[f"found_code{s}"]) for s in (1, 2, 3)}
-    margins, switches = headroom(corner, codes, range_low, range_high)
-    order = sorted(margins, key=margins.get)
-    print(f"headroom_min_mv = {margins[order[0]] * 1e3:.1f}")
-    print(f"least headroom in {short(order[0])}")
-    print(f"headroom_triode = {sum(1 for n in order if margins[n] < 0)}")
+    margins, switches = {}, 0
+    for index, code in enumerate(HEADROOM_AT):
+        found, count = board.read_headroom(logs[f"ramp{index}"], groups, code)
+        switches = max(switches, count)
+        for name, margin in found.items():
+            margins[name] = min(margins.get(name, margin), margin)
+    ranked = sorted(margins, key=margins.get)
+    print(f"headroom_min_mv = {margins[ranked[0]] * 1e3:.1f}")
+    print(f"least headroom in {short(ranked[0])}")
+    print(f"headroom_triode = {sum(1 for n in ranked if margins[n] < 0)}")
     print(f"headroom_idle = {switches}")
     print("Vds - Vdsat (mV), least of codes " + " and ".join(str(c) for c in HEADROOM_AT))
-    for name in order:
+    for name in ranked:
         print(f"  {short(name):28s} {margins[name] * 1e3:8.1f}")
     with open(os.path.join(corner.folder, "dnl.csv"), "w") as handle:
         handle.write("code,dnl_lsb,rising_v,falling_v\n")
         for code, error in enumerate(errors, 1):
             handle.write(f"{code},{error:.5f},{rising[code]:.6f},{falling[code]:.6f}\n")
+    board.print_cpu()
 
 
 if __name__ == "__main__":

@@ -9,11 +9,12 @@ current probe on that node is the noise input, so the input-referred spectrum
 is the Norton noise current that the decision sees, from every device of the
 chain before it and the node's own sink and bypass pair.
 
-A trial integrates the node over its 91.5 us hold, so noise from the lower
-band edge to 1 / (2 x 91.5 us) is frozen into the stored trim. The lower edge
+A trial integrates the node over its 122 us hold, so noise from the lower
+band edge to 1 / (2 x 122 us) is frozen into the stored trim. The lower edge
 is the specification's 0.5 Hz; the part from 0.01 Hz to 0.5 Hz is printed
 apart. Trims sit at mid-code, since the trims move the stage gains by at most
-8 % and the Norton current does not depend on the side of the fold."""
+8 % and the Norton current does not depend on the side of the fold. The
+chain runs to stage 4 and a load, every node that the searches read."""
 
 import os
 import sys
@@ -22,11 +23,11 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import board      # noqa: E402
 import measure    # noqa: E402
 
-HOLD_S      = 3 / board.CLOCK_HZ
+HOLD_S      = 4 / board.CLOCK_HZ
 BAND_HZ     = (0.5, 1 / (2 * HOLD_S))
 DRIFT_HZ    = (0.01, 0.5)
 PER_DECADE  = 20
-READ_NODES  = {1: "y1_in", 2: "xcore.y2", 3: "xcore.y3"}
+READ_NODES  = {1: "y1_in", 2: "y2", 3: "y3"}
 
 
 # ------------------------------------------------------------------------------
@@ -56,7 +57,7 @@ def deck(corner):
                   "setplot const"]
     return f"""* decision noise of the three searches
 {board.includes(corner)}
-{board.board(corner, 0.8, search_levels(1))}
+{board.board(corner, 0.8, search_levels(1), core=board.calibration_chain())}
 * current probes on the nodes that the searches read
 {chr(10).join(probes)}
 .options gmin=1e-15
@@ -82,6 +83,7 @@ def main():
         print(f"search{stage}_noise_pa = {current * 1e12:.2f}")
         print(f"search{stage}_drift_pa = {drift * 1e12:.2f}")
         print(f"search{stage}_noise_pct = {100 * current / (board.R / 2):.4f}")
+    board.print_cpu()
 
 
 if __name__ == "__main__":

@@ -4,7 +4,9 @@
 # ==============================================================================
 """Runs every Icarus testbench of tests/rtl on the RTL, and the testbenches
 of the top on the synthesised netlist. The tests check the logic against an
-ideal CMD chain and a threshold model of each trimmed stage. Prints
+ideal CMD chain and a threshold model of each trimmed stage that answers
+truly only at the end of the hold after its own preset, and check every
+trial's preset, hold and read cycles and the ready edge. Prints
 failures = N, the sum of failed checks; exits non-zero when a test could not
 be built or run, or left a log that cannot be read."""
 

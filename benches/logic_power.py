@@ -2,20 +2,30 @@
 # ==============================================================================
 # logic_power.py : logic supply power after ready, on transistors
 # ==============================================================================
-"""Simulates the synthesised controller and translator in kit cells through
-a whole calibration, with bench-side comparators that end the three
-searches at given trim codes, then averages the logic's supply current over
-whole clock periods after ready. The clock pin is driven through 1 kOhm
-with 1 ns edges.
+"""Brings the synthesised controller and translator to their state after a
+calibration that ends at given trim codes, then simulates them in kit cells
+on the 32.768 kHz clock and averages the logic's supply current over whole
+clock periods.
+
+The calibration is replayed on the gate-level netlist in Icarus, with the
+kit's cell models, on a 1 MHz bench clock. Every flip-flop's state three
+cycles after ready is then loaded into the storage nodes of the same
+flip-flop in the transistor netlist. Replaying the calibration on
+transistors cost about 8 s of one thread per clock cycle whatever the clock
+rate, because every edge takes about 50 time points. The clock pin is driven
+through 1 kOhm with 1 ns edges.
 
     python3 benches/logic_power.py [CODE1 CODE2 CODE3]
 
 prints logic_power_uw = X under the SIGNOFF_* environment, and exits
-non-zero when the simulation fails or the calibration does not end at the
-given codes."""
+non-zero when a simulation fails, the replay does not reach ready on its
+edge or at the given codes, or the transistor netlist does not hold the
+loaded state through the window."""
 
 import collections.abc
 import os
+import re
+import subprocess
 import sys
 import time
 import types
@@ -29,23 +39,28 @@ import board    # noqa: E402
 import icarus   # noqa: E402
 import measure  # noqa: E402
 
-NETLIST = os.path.join("build", "synth", "cmd_logic.spice")
+NETLIST  = os.path.join("build", "synth", "cmd_logic.spice")
+CELLS    = os.path.join("build", "synth", "cmd_logic_cells.spice")
+FLOPS    = os.path.join("build", "synth", "cmd_logic_flops.txt")
+GATES    = os.path.join("build", "synth", "cmd_logic.v")
+REPLAY   = os.path.join("benches", "logic", "replay_tb.sv")
+KIT_VLOG = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd",
+                        "verilog")
 
 # ------------------------------------------------------------------------------
 # Schedule
 # ------------------------------------------------------------------------------
 
-PERIOD_S      = 1 / 32768
-CLOCK_EDGE_S  = 1e-9
-CLOCK_OHM     = 1e3
-CLOCK_START_S = 10e-6
-RELEASE_S     = 20e-6
-READY_CYCLES  = 138
-AFTER_READY   = 2
-POWER_PERIODS = 4
-WIRE_F        = 5e-15
+PERIOD_S       = 1 / 32768
+CLOCK_EDGE_S   = 1e-9
+CLOCK_OHM      = 1e3
+CLOCK_START_S  = 5e-6
+READY_CYCLES   = 165
+SETTLE_PERIODS = 1
+POWER_PERIODS  = 4
+WIRE_F         = 5e-15
 
-# Comparator answer 20 us behind the trim pins, well inside a 3-cycle hold
+# Comparator answer 20 us behind the trim pins, static after ready
 COMPARATOR_OHM = 1e6
 COMPARATOR_F   = 20e-12
 
@@ -58,6 +73,22 @@ QUIET_BITS = {1: 1, 5: 0, 6: 1, 7: 0, 8: 1}
 # Largest step between clock edges; each edge is a breakpoint of its source
 STEP_S = 5e-6
 
+# Storage nodes of each kit flip-flop, True where the node equals Q. Both
+# latch nodes of the slave are set, because one alone lets the operating
+# point settle the latch either way.
+STORAGE = {
+    "sky130_fd_sc_hd__dfrtp_1": (("a_1108_47#", True), ("a_1283_21#", False)),
+    "sky130_fd_sc_hd__dfstp_1": (("a_1032_413#", True), ("a_1182_261#", False),
+                                 ("a_1602_47#", False)),
+}
+
+
+def window():
+    """Start and stop of the power window, whole clock periods after one
+    settling period, a quarter period away from the edges."""
+    start = CLOCK_START_S + (SETTLE_PERIODS + 0.25) * PERIOD_S
+    return start, start + POWER_PERIODS * PERIOD_S
+
 
 # ------------------------------------------------------------------------------
 # Pins
@@ -67,13 +98,22 @@ def trim_nodes(stage):
     return [f"trim{stage}_{bit}" for bit in range(5, -1, -1)]
 
 
-# The subcircuit lists din[9:0], control[30:0] and result[15:0], MSB first
+PRESET_NODES = ["preset4", "preset3", "preset2"]
+
+
+# The subcircuit lists din[9:0], control[15:0], trim[17:0] and result[15:0], MSB first
 def logic_pins():
     inputs  = [f"b{k}" for k in range(8, 0, -1)] + ["clk", "por_n"]
-    control = (["ready", "cal"] + [f"steer{u}" for u in range(7, -1, -1)]
-               + ["half3", "half2", "half1"] + trim_nodes(3) + trim_nodes(2) + trim_nodes(1))
+    control = (["ready", "cal"] + PRESET_NODES + [f"steer{u}" for u in range(7, -1, -1)]
+               + ["half3", "half2", "half1"])
+    trims   = trim_nodes(3) + trim_nodes(2) + trim_nodes(1)
     result  = [f"gray{i}" for i in range(7, -1, -1)] + [f"code{i}" for i in range(7, -1, -1)]
-    return inputs, control + result
+    return inputs, control + trims + result
+
+
+def state_pins():
+    """control and trim outputs, MSB first, as replay_tb prints them."""
+    return logic_pins()[1][:34]
 
 
 def check_ports(path, count):
@@ -92,8 +132,110 @@ def check_ports(path, count):
 
 
 # ------------------------------------------------------------------------------
+# Replay in Icarus
+# ------------------------------------------------------------------------------
+
+def read_flops(text):
+    """Flip-flop map lines: SPICE instance, cell name, kind, Q node."""
+    flops = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("#"):
+            continue
+        words = line.split()
+        if len(words) != 4 or not words[0].startswith("x"):
+            raise SystemExit(f"logic_power: unreadable flip-flop line {line!r}")
+        if words[2] not in STORAGE:
+            raise SystemExit(f"logic_power: no storage nodes known for {words[2]}")
+        flops.append(tuple(words))
+    if not flops:
+        raise SystemExit("logic_power: the flip-flop map is empty")
+    return flops
+
+
+def show_lines(flops):
+    """flops.svh: one show() a flip-flop, by its cell name in the netlist."""
+    return "".join(f'        show("{cell}", dut.{cell}.Q);\n' for _, cell, _, _ in flops)
+
+
+def read_replay(log, flops, codes):
+    """States of the flip-flops and of the 34 control and trim outputs.
+
+    ready must rise on its edge, the trims must end at codes, and every
+    flip-flop must be printed once as 0 or 1."""
+    found = {}
+    ready = trims = outputs = None
+    for line in log.splitlines():
+        words = line.split()
+        if line.startswith("flop ") and len(words) == 3:
+            if words[1] in found:
+                raise SystemExit(f"logic_power: flip-flop {words[1]} printed twice")
+            found[words[1]] = words[2]
+        elif re.fullmatch(r"ready_cycle = -?\d+", line.strip()):
+            ready = int(words[2])
+        elif re.fullmatch(r"trims = \d+ \d+ \d+", line.strip()):
+            trims = tuple(int(w) for w in words[2:])
+        elif re.fullmatch(r"outputs = [01xz]{34}", line.strip()):
+            outputs = words[2]
+    if "replay done" not in log:
+        raise SystemExit("logic_power: the replay did not finish")
+    if ready != READY_CYCLES:
+        raise SystemExit(f"logic_power: replay raised ready at edge {ready}, not {READY_CYCLES}")
+    if trims != tuple(codes):
+        raise SystemExit(f"logic_power: replay ended at trims {trims}, not {tuple(codes)}")
+    if outputs is None or set(outputs) - {"0", "1"}:
+        raise SystemExit(f"logic_power: replay outputs unknown ({outputs})")
+    states = {}
+    for _, cell, _, _ in flops:
+        if found.get(cell) not in ("0", "1"):
+            raise SystemExit(f"logic_power: flip-flop {cell} reads {found.get(cell)}")
+        states[cell] = int(found[cell])
+    extra = set(found) - set(states)
+    if extra:
+        raise SystemExit(f"logic_power: replay printed unknown flip-flops {sorted(extra)}")
+    return states, [int(bit) for bit in outputs]
+
+
+def replay(folder, codes, flops):
+    """Run replay_tb on the gate-level netlist; return flip-flop and output states."""
+    with open(os.path.join(folder, "flops.svh"), "w") as handle:
+        handle.write(show_lines(flops))
+    image = os.path.join(folder, "replay.vvp")
+    compile_command = ["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=#1", "-I", folder,
+                       "-o", image, os.path.join(KIT_VLOG, "primitives.v"),
+                       os.path.join(KIT_VLOG, "sky130_fd_sc_hd.v"),
+                       os.path.join(ROOT, GATES), os.path.join(ROOT, REPLAY)]
+    runs = [compile_command, ["vvp", "-N", image] + [f"+code{s}={c}" for s, c in zip((1, 2, 3), codes)]]
+    log = ""
+    for command in runs:
+        try:
+            result = subprocess.run(command, cwd=folder, capture_output=True, text=True,
+                                    timeout=60 * icarus.RUN_MINUTES)
+        except subprocess.TimeoutExpired as error:
+            raise SystemExit(f"logic_power: {command[0]} ran out of time") from error
+        log = result.stdout + result.stderr
+        if result.returncode != 0:
+            tail = "\n".join(log.splitlines()[-10:])
+            raise SystemExit(f"logic_power: {command[0]} failed\n{tail}")
+    with open(os.path.join(folder, "replay.log"), "w") as handle:
+        handle.write(log)
+    return read_replay(log, flops, codes)
+
+
+# ------------------------------------------------------------------------------
 # Deck
 # ------------------------------------------------------------------------------
+
+def initial_conditions(flops, states, vdd):
+    """.ic lines setting the slave latch of every flip-flop to its state."""
+    lines = []
+    for instance, cell, kind, _ in flops:
+        words = []
+        for node, follows in STORAGE[kind]:
+            level = vdd if states[cell] == follows else 0.0
+            words.append(f"v(xlogic.{instance}.{node})={level:g}")
+        lines.append(".ic " + " ".join(words))
+    return "\n".join(lines)
+
 
 def comparator(stage, code):
     """Bench-side stage emulation: reads high when the trimmed gain, in trim
@@ -108,26 +250,25 @@ def comparator(stage, code):
     ])
 
 
-def deck(corner, codes, stop):
+def deck(corner, codes, flops, states):
     inputs, outputs = logic_pins()
     nodes = " ".join(inputs + outputs)
+    start, stop = window()
+    end = stop + PERIOD_S / 4
     quiet = "\n".join(f"vb{k} b{k} 0 {corner.vdd if level else 0}"
                       for k, level in sorted(QUIET_BITS.items()))
     loads = "\n".join(f"cw_{node:<8} {node:<8} 0 {WIRE_F:g}" for node in outputs + ["b2", "b3", "b4"])
-    cells = os.path.join(ROOT, "build", "synth", "cmd_logic_cells.spice")
     high = PERIOD_S / 2 - CLOCK_EDGE_S
-    finals = "\n".join(f"meas tran final_{node} find v({node}) at={stop - PERIOD_S / 4:.9g}"
-                       for node in ["cal", "half1", "half2", "half3"]
-                       + trim_nodes(1) + trim_nodes(2) + trim_nodes(3))
-    saved = " ".join(["i(vlogic)", "clk", "ready", "cal", "half1", "half2", "half3"]
-                     + trim_nodes(1) + trim_nodes(2) + trim_nodes(3))
+    finals = "\n".join(f"meas tran final_{node} find v({node}) at={stop:.9g}" for node in state_pins())
+    firsts = "\n".join(f"meas tran first_{node} find v({node}) at={start:.9g}" for node in state_pins())
+    saved = " ".join(["i(vlogic)", "clk"] + state_pins())
     return f"""* logic power after ready
 * ==============================================================================
-* logic_power.sp : synthesised logic through a calibration, then idle
+* logic_power.sp : synthesised logic in its state after ready, clock running
 * ==============================================================================
 
 .include {corner.header}
-.include {cells}
+.include {os.path.join(ROOT, CELLS)}
 .include {os.path.join(ROOT, NETLIST)}
 
 * ------------------------------------------------------------------------------
@@ -138,10 +279,10 @@ def deck(corner, codes, stop):
 vlogic  vdd 0 {corner.vdd}
 vground vss 0 0
 
-* clock and reset from outside, 1 kOhm and 1 ns edges
+* clock and reset from outside, 1 kOhm and 1 ns edges, reset released
 vclock  clock_source 0 pulse(0 {corner.vdd} {CLOCK_START_S:g} {CLOCK_EDGE_S:g} {CLOCK_EDGE_S:g} {high:g} {PERIOD_S:.9g})
 rclock  clock_source clk {CLOCK_OHM:g}
-vreset  reset_source 0 pwl(0 0 {RELEASE_S:g} 0 {RELEASE_S + CLOCK_EDGE_S:g} {corner.vdd})
+vreset  reset_source 0 {corner.vdd}
 rreset  reset_source por_n {CLOCK_OHM:g}
 
 * bits outside the searches
@@ -158,6 +299,12 @@ xlogic vdd vss {nodes} cmd_logic
 {loads}
 
 * ------------------------------------------------------------------------------
+* State after ready, from the gate-level replay
+* ------------------------------------------------------------------------------
+
+{initial_conditions(flops, states, corner.vdd)}
+
+* ------------------------------------------------------------------------------
 * Run
 * ------------------------------------------------------------------------------
 
@@ -168,8 +315,9 @@ xlogic vdd vss {nodes} cmd_logic
 .control
 set num_threads=1
 save {saved}
-tran {STEP_S:g} {stop:.9g}
-wrdata logic_power.dat i(vlogic) v(clk) v(ready)
+tran {STEP_S:g} {end:.9g}
+wrdata logic_power.dat i(vlogic) v(clk)
+{firsts}
 {finals}
 .endc
 
@@ -181,13 +329,15 @@ wrdata logic_power.dat i(vlogic) v(clk) v(ready)
 # Reading
 # ------------------------------------------------------------------------------
 
-def read_trims(found, vdd):
-    """Trim codes, half legs and cal from the last sample of the run."""
-    def high(name):
-        return 1 if found[name] > vdd / 2 else 0
-    codes = [sum(high(f"final_trim{s}_{bit}") << bit for bit in range(6)) for s in (1, 2, 3)]
-    halves = [high(f"final_half{s}") for s in (1, 2, 3)]
-    return codes, halves, high("final_cal")
+def read_levels(found, prefix, vdd):
+    """Output states, MSB first, from measured voltages; none may sit mid-supply."""
+    levels = []
+    for node in state_pins():
+        value = found[f"{prefix}_{node}"]
+        if 0.1 * vdd < value < 0.9 * vdd:
+            raise SystemExit(f"logic_power: {node} at {value:.3f} V, neither low nor high")
+        levels.append(1 if value > vdd / 2 else 0)
+    return levels
 
 
 def corner_of(corner_env):
@@ -219,35 +369,30 @@ def logic_power_uw(corner_env, codes=DEFAULT_CODES):
         raise SystemExit(f"logic_power: codes {codes} are not three trims of 0 to 63")
     corner = corner_of(corner_env)
     try:
-        icarus.build([NETLIST, os.path.join("build", "synth", "cmd_logic_cells.spice")])
+        icarus.build([NETLIST, CELLS, FLOPS, GATES])
     except icarus.TestError as error:
         raise SystemExit(f"logic_power: {error}") from error
     inputs, outputs = logic_pins()
     check_ports(os.path.join(ROOT, NETLIST), len(inputs) + len(outputs))
 
-    ready_s = RELEASE_S + READY_CYCLES * PERIOD_S
-    stop = ready_s + (AFTER_READY + POWER_PERIODS + 0.5) * PERIOD_S
-    log = board.run(corner, "logic_power", deck(corner, codes, stop))
+    with open(os.path.join(ROOT, FLOPS)) as handle:
+        flops = read_flops(handle.read())
+    states, expected = replay(corner.folder, codes, flops)
 
-    names = ["final_cal"] + [f"final_half{s}" for s in (1, 2, 3)]
-    names += [f"final_{node}" for s in (1, 2, 3) for node in trim_nodes(s)]
+    log = board.run(corner, "logic_power", deck(corner, codes, flops, states))
+    names = [f"{prefix}_{node}" for prefix in ("first", "final") for node in state_pins()]
     found = board.figures(log, names)
-    trims, halves, cal = read_trims(found, corner.vdd)
-    if tuple(trims) != codes or halves != [1, 1, 1] or cal != 0:
-        raise SystemExit(f"logic_power: calibration ended at trims {trims}, half legs {halves}, "
-                         f"cal {cal}, not at {list(codes)}")
+    for prefix in ("first", "final"):
+        levels = read_levels(found, prefix, corner.vdd)
+        if levels != expected:
+            wrong = [n for n, a, b in zip(state_pins(), levels, expected) if a != b]
+            raise SystemExit(f"logic_power: {prefix} outputs differ from the replay at "
+                             f"{', '.join(wrong)}")
 
-    table = measure.read_table(os.path.join(corner.folder, "logic_power.dat"), 3)
-    times, supply, ready = table[0], [-i for i in table[1]], table[3]
-    ready_at = measure.crossing_time(times, ready, corner.vdd / 2)
-    cycles = (ready_at - RELEASE_S) / PERIOD_S
-    if not READY_CYCLES - 1 < cycles <= READY_CYCLES:
-        raise SystemExit(f"logic_power: ready after {cycles:.2f} clock periods, not {READY_CYCLES}")
-
-    # Start a quarter period after the edge that raised ready, away from edges
-    start = ready_at + (AFTER_READY + 0.25) * PERIOD_S
-    watts = measure.average_power(times, supply, corner.vdd, PERIOD_S, start,
-                                  start + POWER_PERIODS * PERIOD_S)
+    times, supply = measure.read_table(os.path.join(corner.folder, "logic_power.dat"), 2)[:2]
+    supply = [-i for i in supply]
+    start, stop = window()
+    watts = measure.average_power(times, supply, corner.vdd, PERIOD_S, start, stop)
     return watts * 1e6
 
 
@@ -255,7 +400,7 @@ def main():
     codes = [int(word) for word in sys.argv[1:]] or list(DEFAULT_CODES)
     began = time.time()
     power = logic_power_uw(os.environ, codes)
-    print(f"trims {codes[0]} {codes[1]} {codes[2]} found, {time.time() - began:.0f} s")
+    print(f"trims {codes[0]} {codes[1]} {codes[2]} loaded, {time.time() - began:.0f} s")
     print(f"logic_power_uw = {power:.6g}")
     return 0
 

@@ -3,7 +3,7 @@
 # logic_reset.py : outputs of the logic unknown after reset
 # ==============================================================================
 """Runs the reset testbench on the RTL and on the synthesised netlist. It
-checks all 47 outputs of cmd_logic for X or Z from the first reset on, at
+checks all 50 outputs of cmd_logic for X or Z from the first reset on, at
 every falling clock edge and after each reset, through the reset
 synchroniser and after ready. Prints unknown_outputs = N, the outputs
 found unknown in either run; exits non-zero when a run could not be built,
@@ -18,7 +18,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "log
 import icarus  # noqa: E402
 
 TEST    = "cmd_reset_tb"
-OUTPUTS = 47
+OUTPUTS = 50
 
 UNKNOWN = re.compile(r"^UNKNOWN (\S+) ")
 COUNT   = re.compile(r"^(\d+) of (\d+) outputs unknown$")

@@ -5,8 +5,10 @@
 """Holds the trims at mid-code with the half-LSB legs on (a whole-chain
 operating point costs tens of seconds, so no search runs here; the trims
 move the stage gains by at most 8 %), then runs .noise at three code
-centres with the stage-one output current as the output: the y1 ammeter drives a bench transresistance,
-so the follower, the degeneration, stage one and its sink all count. The
+centres with the stage-one output current as the output: the y1 ammeter
+drives a bench transresistance, so the follower, the degeneration, stage one
+and its sink all count. The chain runs to stage one only, loaded by a last
+stage, because nothing after the ammeter reaches the output. The
 input-referred spectrum is integrated over the band here."""
 
 import os
@@ -33,7 +35,7 @@ def deck(corner, codes, inputs):
                   "setplot const"]
     return f"""* input-referred noise
 {board.includes(corner)}
-{board.board(corner, inputs[0], board.trimmed_levels(codes))}
+{board.board(corner, inputs[0], board.trimmed_levels(codes), core=board.front_chain(1))}
 * stage-one output current to a voltage, for .noise
 hsense sense 0 vy1 {SENSE_OHM}
 * The kit's poly body is behavioural and silent in .noise (only its heads
@@ -42,7 +44,7 @@ hsense sense 0 vy1 {SENSE_OHM}
 .param body_ohms = {{sw_sky130_fd_pr__res_xhigh_po_rs * (1080 - 0.0592) / (0.35 - 0.056 + 2 * sw_polycd - 0.0672 * 0.34)}}
 rbody_noise body_noise 0 {{body_ohms}}
 vbody_meter body_noise 0 0
-fbody_noise 0 xcore.xinput.follow vbody_meter 1
+fbody_noise 0 xinput.follow vbody_meter 1
 .options gmin=1e-15
 .control
 {chr(10).join(lines)}
@@ -69,6 +71,7 @@ def main():
         print(f"input_noise_code{code}_mv = {rms * 1e3:.4f}")
     print(f"lsb_mv = {(high - low) / 256 * 1e3:.4f}")
     print(f"input_noise_mv = {max(results) * 1e3:.4f}")
+    board.print_cpu()
 
 
 if __name__ == "__main__":

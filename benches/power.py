@@ -2,12 +2,13 @@
 # ==============================================================================
 # power.py : total supply power after calibration, clock running
 # ==============================================================================
-"""Lets the controller calibrate the core in d_cosim with the input at the
-centre of code 128, then averages the analog supply current over whole clock
-periods after ready. d_cosim draws nothing for the logic, so the synthesised
-controller and translator are then simulated in kit cells through a whole
-calibration ending at the same trims, and their supply power after ready is
-added."""
+"""Lets the controller calibrate in d_cosim on the calibration circuit, then
+averages the supply current of the whole chain over whole clock periods at
+the centre of code 128, with the stored trims held static by kit buffers.
+d_cosim draws nothing for the logic, so the synthesised controller and
+translator are simulated in kit cells through a whole calibration ending at
+the same trims, and their supply power after ready, with the clock running,
+is added."""
 
 import os
 import sys
@@ -19,22 +20,20 @@ import logic_power  # noqa: E402
 import measure      # noqa: E402
 
 MID_CODE = 128
-RELEASE  = 50e-6
-SETTLED  = RELEASE + 4.5e-3
+SETTLED  = 300e-6
 PERIODS  = 6
 STEP     = 2e-6
 
 
-def deck(corner, vin, stop):
-    return f"""* power after calibration
+def deck(corner, codes, vin, stop):
+    return f"""* power after calibration, trims held static
 {board.includes(corner)}
-{board.logic_board(corner, vin, RELEASE)}
+{board.board(corner, vin, board.trimmed_levels(codes))}
 .options gmin=1e-15 klu
 .control
-save v(vdd) v(ready) vsupply#branch vlogic#branch {" ".join(f"v(trim{s}_{b})" for s in (1, 2, 3) for b in range(6))}
+save vsupply#branch vlogic#branch
 tran {STEP} {stop:.7e}
-wrdata power.dat v(ready) vsupply#branch vlogic#branch
-{board.print_trims()}
+wrdata power.dat vsupply#branch vlogic#branch
 .endc
 .end
 """
@@ -42,16 +41,13 @@ wrdata power.dat v(ready) vsupply#branch vlogic#branch
 
 def main():
     corner = board.Corner()
+    found, _ = board.calibrate(corner)
+    codes = tuple(found[s] for s in (1, 2, 3))
     low, high = dc_sweep.follower_range(corner)
     period = 1 / board.CLOCK_HZ
     stop = SETTLED + (PERIODS + 0.5) * period
-    log = board.run(corner, "power", deck(corner, board.code_centre(low, high, MID_CODE), stop),
-                    minutes=60)
-    found = board.figures(log, [f"found_code{s}" for s in (1, 2, 3)])
-    codes = tuple(int(found[f"found_code{s}"]) for s in (1, 2, 3))
-    times, ready, supply, logic = measure.read_table(os.path.join(corner.folder, "power.dat"), 3)
-    if measure.value_at(times, ready, SETTLED) < corner.vdd / 2:
-        sys.exit("power: ready had not risen when the window began")
+    board.run(corner, "power", deck(corner, found, board.code_centre(low, high, MID_CODE), stop))
+    times, supply, logic = measure.read_table(os.path.join(corner.folder, "power.dat"), 2)
     drawn = [-(a + b) for a, b in zip(supply, logic)]
     analog = measure.average_power(times, drawn, corner.vdd, period, SETTLED, stop)
     gates = logic_power.logic_power_uw(os.environ, codes)
@@ -61,6 +57,7 @@ def main():
     print(f"analog_uw = {analog * 1e6:.4f}")
     print(f"logic_uw = {gates:.4f}")
     print(f"total_uw = {analog * 1e6 + gates:.4f}")
+    board.print_cpu()
 
 
 if __name__ == "__main__":

@@ -2,12 +2,21 @@
 # ==============================================================================
 # trim_mc.py : stage-one gain error before and after calibration
 # ==============================================================================
-"""One mismatch sample. Runs search 1 in a transient with settled holds on the
-bias bank, the follower and stages 1 to 3 (stage 3 loaded by a last stage),
-then reads the stage-one output on the y1 ammeter at x = 0 (cal asserted,
-nothing steered) and the stage-two threshold, found by bisecting a bench sink
-on the stage-two input. e(1) = y1 / (2 threshold) - 1, after calibration and
-with trim1 at mid-code. Stages 4 to 8 play no part in either reading."""
+"""One mismatch sample. Runs search 1 in a transient on the controller's own
+schedule, on the smallest circuit that search 1 needs: the bias bank, the
+follower (cal asserted, so x = 0), stage 1, stage 2 whose comparator the
+search reads, and a last stage as stage 2's load. Each trial applies its code
+while stage 2's summing node is preset for one clock cycle, holds four
+cycles, reads b2 at the end of the hold, and waits the two cycles of the
+controller's synchroniser before the next trial.
+
+It then reads the stage-two threshold, found at the search level by
+bisecting a bench sink on the stage-two input within 1 % of R/2, each step
+starting from a preset, and the stage-one output on the y1 ammeter at x = 0
+(cal asserted, nothing steered). e(1) = y1 / (2 threshold) - 1, after
+calibration and with trim1 at mid-code. It prints e(1) split into the array term (y1 with nothing steered
+against twice y1 at the search level) and the residue (y1 at the search
+level, half-LSB leg on, against the threshold)."""
 
 import os
 import sys
@@ -15,25 +24,44 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import board      # noqa: E402
 
-HOLD        = 200e-6
-BISECT_HOLD = 150e-6
-SETTLE     = 400e-6
-BISECTIONS = 8
-WINDOW     = 0.04
-STEP       = 5e-6
-STAGE1     = (0, 3, 4, 7)
+# ------------------------------------------------------------------------------
+# Schedule
+# ------------------------------------------------------------------------------
 
+PERIOD        = 1 / 32768
+WAIT_CYCLES   = 2
+SETTLE_CYCLES = 4
+PRESET_CYCLES = 1
+HOLD_CYCLES   = 4
+READ_CYCLES   = 2
+FIRST_BIT     = 32
+
+# Readings after the search, settled, with a preset before each bisection
+# step. The threshold is bisected at the search level, where stage 2 sees
+# y1 less a bench sink of at most WINDOW of R/2 either way.
+SETTLE        = 300e-6
+BISECT_HOLD   = 3 * PERIOD
+BISECTIONS    = 8
+WINDOW        = 0.01
+STEP          = 5e-6
+STAGE1        = (0, 3, 4, 7)
+
+
+# ------------------------------------------------------------------------------
+# Circuit
+# ------------------------------------------------------------------------------
 
 def circuit(corner):
     vdd = corner.vdd
     bus = "nsink vbn vbp vmid pcas pcomp ninv pinv"
-    pins = [f"trim1_{b}" for b in range(6)] + ["half1", "cal"] + [f"steer{u}" for u in range(8)]
+    pins = ([f"trim1_{b}" for b in range(6)] + ["half1", "cal"] + [f"steer{u}" for u in range(8)]
+            + ["preset2"])
     lines = [f"vsupply vdd 0 {vdd}", f"vlogic vddl 0 {vdd}", f"iref vdd iref {board.R}",
              "vsignal signal 0 0.8", f"rsource signal vin {board.SOURCE_OHM}"]
     for pin in pins:
         lines.append(f"vd_{pin} d_{pin} 0 0")
         lines.append(f"xd_{pin} d_{pin} 0 0 vddl vddl {pin} sky130_fd_sc_hd__buf_1")
-    for k in range(1, 5):
+    for k in range(1, 4):
         lines.append(f"xl_b{k} b{k} 0 0 vddl vddl l_b{k} sky130_fd_sc_hd__buf_1")
     mid = " ".join(["0"] * 5 + ["vdd"])
     lines += [
@@ -44,10 +72,13 @@ def circuit(corner):
         + " " + " ".join(f"steer{u}" for u in range(8)) + " 0 cmd_stage_trim",
         "vy1 y1_out y1_in 0",
         "isink y1_in 0 0",
-        f"xstage2 vdd 0 y1_in y2 b2 {bus} {mid} 0 " + " ".join(["0"] * 9) + " cmd_stage_trim",
-        f"xstage3 vdd 0 y2 y3 b3 {bus} {mid} 0 " + " ".join(["0"] * 9) + " cmd_stage_trim",
-        "xstage4 vdd 0 y3 b4 nsink vbn vbp vmid pcomp ninv pinv cmd_stage_last",
+        f"xstage2 vdd 0 y1_in y2 b2 {bus} {mid} 0 " + " ".join(["0"] * 8) + " preset2 cmd_stage_trim",
+        "xstage3 vdd 0 y2 b3 nsink vbn vbp vmid pcomp ninv pinv cmd_stage_last",
+        "* wire loads as in cmd_core",
     ]
+    lines += [f"cw_{net:6s} {net:6s} 0 3f" for net in ("x_out", "x_in", "y1_out", "y1_in")]
+    lines += ["cw_y2     y2     0 5f"]
+    lines += [f"cw_{net:6s} {net:6s} 0 30f" for net in bus.split()]
     return "\n".join(lines)
 
 
@@ -87,35 +118,66 @@ def set_trim(corner, variable):
     return lines
 
 
-def control(corner):
-    s = Schedule()
+# ------------------------------------------------------------------------------
+# Control
+# ------------------------------------------------------------------------------
+
+def search(corner, s):
+    """Search 1 on the controller's schedule, from the power-up wait.
+
+    The operating point holds the wait: cal low, nothing steered, trims at
+    mid-code, which is also the first trial code."""
     half = corner.vdd / 2
+    s.add(set_pin(corner, "trim1_5", 1))
+    s.hold(WAIT_CYCLES * PERIOD)
     s.add(set_pin(corner, "cal", 1), *[set_pin(corner, f"steer{u}", u in STAGE1) for u in range(8)])
     s.add("let code = 0")
-    for bit in (32, 16, 8, 4, 2, 1):
-        s.add(f"let trial = code + {bit}", *set_trim(corner, "trial"))
-        s.hold(HOLD)
-        s.add(f"if v(b2)[last] < {half}", "  let code = trial", "end")
+    s.hold(SETTLE_CYCLES * PERIOD)
+    for trial, bit in enumerate([FIRST_BIT >> n for n in range(6)], 1):
+        s.add(f"let trial = code + {bit}", *set_trim(corner, "trial"), set_pin(corner, "preset2", 1))
+        s.hold(PRESET_CYCLES * PERIOD)
+        s.add(set_pin(corner, "preset2", 0))
+        s.hold(HOLD_CYCLES * PERIOD)
+        s.add(f"let read{trial} = v(b2)[last]")
+        s.hold(READ_CYCLES * PERIOD)
+        s.add(f"if read{trial} < {half}", "  let code = trial", "end",
+              f'echo "trial{trial}_b2_v = $&read{trial}"')
     s.add(*set_trim(corner, "code"), set_pin(corner, "half1", 1))
+
+
+def readings(corner, s):
+    """Settled readings after the search: the stage-two threshold at the
+    search level, x = 0, and stage 1 at mid-code."""
+    half = corner.vdd / 2
+    span = WINDOW * board.R / 2
     s.hold(SETTLE)
     s.add("let y1_search = vy1#branch[last]")
-    s.add(*[set_pin(corner, f"steer{u}", 0) for u in range(8)])
-    s.hold(SETTLE)
-    s.add("let y1_cal = vy1#branch[last]")
-    s.add(f"let low = y1_cal - {(0.5 + WINDOW) * board.R}",
-          f"let high = y1_cal - {(0.5 - WINDOW) * board.R}")
+    s.add(f"let low = {-span}", f"let high = {span}")
     for _ in range(BISECTIONS):
-        s.add("let middle = (low + high) / 2", "alter isink dc = middle")
+        s.add("let middle = (low + high) / 2", "alter isink dc = middle",
+              set_pin(corner, "preset2", 1))
+        s.hold(PRESET_CYCLES * PERIOD)
+        s.add(set_pin(corner, "preset2", 0))
         s.hold(BISECT_HOLD)
         s.add(f"if v(b2)[last] > {half}", "  let low = middle", "else", "  let high = middle", "end")
-    s.add("let threshold = vy1#branch[last] - middle")
-    s.add("alter isink dc = 0", "let mid_code = 32", *set_trim(corner, "mid_code"),
-          set_pin(corner, "half1", 0))
+    s.add("let threshold = vy1#branch[last] - (low + high) / 2",
+          f"let bracket_low = low / {span}", f"let bracket_high = high / {span}")
+    s.add("alter isink dc = 0", *[set_pin(corner, f"steer{u}", 0) for u in range(8)])
+    s.hold(SETTLE)
+    s.add("let y1_cal = vy1#branch[last]")
+    s.add("let mid_code = 32", *set_trim(corner, "mid_code"), set_pin(corner, "half1", 0))
     s.hold(SETTLE)
     s.add("let y1_raw = vy1#branch[last]")
     s.add('echo "search_code1 = $&code"', 'echo "y1_cal_a = $&y1_cal"',
           'echo "y1_search_a = $&y1_search"', 'echo "y1_raw_a = $&y1_raw"',
-          'echo "threshold_a = $&threshold"')
+          'echo "threshold_a = $&threshold"', 'echo "bracket_low = $&bracket_low"',
+          'echo "bracket_high = $&bracket_high"')
+
+
+def control(corner):
+    s = Schedule()
+    search(corner, s)
+    readings(corner, s)
     text = "\n".join(s.lines)
     return text.replace("{STEP}", str(STEP)).replace("{STOP}", f"{s.time + 10e-6:.7e}")
 
@@ -133,14 +195,21 @@ save vy1#branch v(b2)
 """
 
 
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
 def main():
     corner = board.Corner()
     log = board.run(corner, "trim_mc", deck(corner), minutes=40)
-    found = board.figures(log, ["search_code1", "y1_cal_a", "y1_search_a",
-                                "y1_raw_a", "threshold_a"])
+    found = board.figures(log, ["search_code1", "y1_cal_a", "y1_search_a", "y1_raw_a",
+                                "threshold_a", "bracket_low", "bracket_high"]
+                          + [f"trial{n}_b2_v" for n in range(1, 7)])
     threshold = found["threshold_a"]
     if not 0.45 * board.R < threshold < 0.55 * board.R:
         sys.exit(f"trim_mc: stage-two threshold {threshold:.4e} A is off its range")
+    if found["bracket_low"] <= -0.999 or found["bracket_high"] >= 0.999:
+        sys.exit(f"trim_mc: stage-two threshold beyond {WINDOW * 100:.1f} % of the search level")
     error_cal = found["y1_cal_a"] / (2 * threshold) - 1
     error_raw = found["y1_raw_a"] / (2 * threshold) - 1
     residue = found["y1_search_a"] / threshold - 1

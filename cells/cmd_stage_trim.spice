@@ -312,10 +312,33 @@ xmn_inv     b      co     bn     vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 
 xmn_limit   bn     ninv   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ------------------------------------------------------------------------------
+* Calibration preset of yin to vmid
+* ------------------------------------------------------------------------------
+* preset high ties yin to vmid, the comparator's reference, for the first
+* cycle of a trial. Each dummy has half the length of its switch and both
+* ends on yin, so it takes back on the opposite edge the half of the
+* switch's channel charge that lands on yin. Switches are long, l = 1, to
+* keep short-channel leakage off yin. Open, each switch's gate sits about
+* 0.9 V beyond its source, so it adds no conductance.
+* switch, moderate inversion with its source at vmid (gm/ID about 13 at tt)
+xmn_preset  yin    preset  vmid   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* switch, regular Vt: weak inversion at vmid, so little channel charge
+xmp_preset  yin    presetb vmid   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* dummy of the NMOS switch, half its length
+xmn_presetd yin    presetb yin    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* Widen the PMOS dummy to 0.56, because at equal widths the NMOS side left
+* a positive kick at all three corners, and the extra overlap cancels it.
+* dummy of the PMOS switch, half its length
+xmp_presetd yin    preset  yin    vdd  sky130_fd_pr__pfet_01v8 w=0.56 l=0.5 ad=0.16 as=0.16 pd=1.70 ps=1.70
+* local complement, minimum inverter
+xmi_presetp presetb preset vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmi_presetn presetb preset vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
-* estimated wire load, 20 fF, and bypass n-well, 6 fF
-cw_yin      yin    vss    26f
+* estimated wire load, 20 fF, bypass n-well, 6 fF, preset wiring, 2 fF
+cw_yin      yin    vss    28f
 * estimated wire load
 cw_b        b      vss    5f
 * estimated wire load

@@ -5,7 +5,8 @@
 `timescale 1ns/1ps
 
 module cmd_ctrl #(
-    parameter int WAIT_CYCLES = 33
+    parameter int WAIT_CYCLES = 24,
+    parameter int HOLD_CYCLES = 4
 ) (
     input  logic       clk,
     input  logic       por_n,
@@ -18,6 +19,7 @@ module cmd_ctrl #(
     output logic [5:0] trim3,
     output logic [3:1] half,
     output logic [7:0] steer,
+    output logic [4:2] preset,
     output logic       ready
 );
 
@@ -26,12 +28,17 @@ module cmd_ctrl #(
     // ------------------------------------------------------------------------------
 
     // WAIT_CYCLES counts from the first clock edge after por_n rises, so it
-    // includes the two cycles of the reset synchroniser.
+    // includes the two cycles of the reset synchroniser. A trial is one
+    // preset cycle, the hold, and two cycles of the comparator synchroniser,
+    // so the comparator is sampled HOLD_CYCLES after the preset is released.
     localparam int SYNC_CYCLES   = 2;
     localparam int SETTLE_CYCLES = 4;
-    localparam int TRIAL_CYCLES  = 5;
+    localparam int PRESET_CYCLES = 1;
+    localparam int READ_CYCLES   = 2;
+    localparam int TRIAL_CYCLES  = PRESET_CYCLES + HOLD_CYCLES + READ_CYCLES;
     localparam int FINISH_CYCLES = 3;
-    localparam int TIMER_WIDTH   = $clog2(WAIT_CYCLES);
+    localparam int TIMER_LIMIT   = WAIT_CYCLES > TRIAL_CYCLES ? WAIT_CYCLES : TRIAL_CYCLES;
+    localparam int TIMER_WIDTH   = $clog2(TIMER_LIMIT);
 
     localparam logic [5:0] MID_CODE  = 6'd32;
     localparam logic [5:0] FIRST_BIT = 6'b100000;
@@ -58,6 +65,17 @@ module cmd_ctrl #(
             2'd1:    steer_pattern = 8'b1101_1011;  // k = 6, u0 u1 u3 u4 u6 u7, level 3R/8
             2'd2:    steer_pattern = 8'b1001_1011;  // k = 5, u0 u1 u3 u4 u7, level 5R/16
             default: steer_pattern = 8'b0000_0000;
+        endcase
+    endfunction
+
+    // Preset only the stage that the search reads, because the stages before
+    // it must keep passing their currents
+    function automatic logic [4:2] preset_line(input logic [1:0] search);
+        case (search)
+            2'd0:    preset_line = 3'b001;  // stage 2, read by b2
+            2'd1:    preset_line = 3'b010;  // stage 3, read by b3
+            2'd2:    preset_line = 3'b100;  // stage 4, read by b4
+            default: preset_line = 3'b000;
         endcase
     endfunction
 
@@ -139,9 +157,13 @@ module cmd_ctrl #(
             trim3     <= MID_CODE;
             half      <= 3'b000;
             steer     <= 8'b0;
+            preset    <= 3'b000;
             cal       <= 1'b0;
             ready     <= 1'b0;
         end else begin
+            // A preset lasts the one cycle after the edge that raised it
+            preset <= 3'b000;
+
             case (state)
 
                 // power-up wait
@@ -162,14 +184,15 @@ module cmd_ctrl #(
                 // The first trial code is already applied, so it settles too
                 SETTLE: begin
                     if (timer == TIMER_WIDTH'(SETTLE_CYCLES - 1)) begin
-                        state <= TRIAL;
-                        timer <= '0;
+                        state  <= TRIAL;
+                        timer  <= '0;
+                        preset <= preset_line(search);
                     end else begin
                         timer <= timer + 1'b1;
                     end
                 end
 
-                // hold, synchronise, decide
+                // preset, hold, synchronise, decide
                 TRIAL: begin
                     if (timer == TIMER_WIDTH'(TRIAL_CYCLES - 1)) begin
                         timer <= '0;
@@ -198,6 +221,7 @@ module cmd_ctrl #(
                             end
                         end else begin
                             trial_bit <= trial_bit >> 1;
+                            preset    <= preset_line(search);
                             case (search)
                                 2'd0:    trim1 <= trim_kept | (trial_bit >> 1);
                                 2'd1:    trim2 <= trim_kept | (trial_bit >> 1);

@@ -11,6 +11,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "logic"))
 import icarus       # noqa: E402
 import logic_bench  # noqa: E402
+import logic_power  # noqa: E402
 import logic_reset  # noqa: E402
 
 
@@ -31,17 +32,17 @@ FAIL search 2 threshold  43.4 LSB  found 42, expected 43  half 1  residue -0.9 L
 """
 
 RESET_GOOD = """\
-PASS por_n low, clock stopped               dout 000208200000
+PASS por_n low, clock stopped               dout 0000208200000
 PASS no output unknown after reset
-0 of 47 outputs unknown
+0 of 50 outputs unknown
 2 passed, 0 failed
 """
 
 RESET_ONE_UNKNOWN = """\
 UNKNOWN ready      por_n low, clock stopped
-FAIL por_n low, clock stopped               dout X00208200000, expected 000208200000
+FAIL por_n low, clock stopped               dout X000208200000, expected 0000208200000
 FAIL outputs unknown after reset
-1 of 47 outputs unknown
+1 of 50 outputs unknown
 0 passed, 2 failed
 """
 
@@ -93,11 +94,103 @@ def test_reset_counts_one_unknown_output():
 
 
 @pytest.mark.parametrize("log", GARBLED + [
-    RESET_GOOD.replace("0 of 47 outputs unknown\n", ""),
-    RESET_GOOD.replace("0 of 47", "0 of 46"),
-    RESET_ONE_UNKNOWN.replace("1 of 47", "2 of 47"),
+    RESET_GOOD.replace("0 of 50 outputs unknown\n", ""),
+    RESET_GOOD.replace("0 of 50", "0 of 49"),
+    RESET_ONE_UNKNOWN.replace("1 of 50", "2 of 50"),
     RESET_ONE_UNKNOWN.replace("UNKNOWN ready      por_n low, clock stopped\n", ""),
 ])
 def test_reset_rejects_a_garbled_log(log):
     with pytest.raises(icarus.TestError):
         logic_reset.unknown_outputs(log)
+
+
+# ------------------------------------------------------------------------------
+# Logic power: flip-flop map, replay log, loaded state
+# ------------------------------------------------------------------------------
+
+FLOP_MAP = """\
+# cmd_logic_flops.txt : flip-flops of cmd_logic
+x12 _301_ sky130_fd_sc_hd__dfrtp_1 trim_4
+x40 _330_ sky130_fd_sc_hd__dfstp_1 u_ctrl_state_0
+"""
+
+REPLAY_GOOD = """\
+ready_cycle = 165
+trims = 27 40 13
+outputs = 1000000000000111100000100000100000
+flop _301_ 1
+flop _330_ 0
+replay done
+"""
+
+
+def test_flop_map_reads_instances_and_kinds():
+    flops = logic_power.read_flops(FLOP_MAP)
+    assert flops == [("x12", "_301_", "sky130_fd_sc_hd__dfrtp_1", "trim_4"),
+                     ("x40", "_330_", "sky130_fd_sc_hd__dfstp_1", "u_ctrl_state_0")]
+
+
+@pytest.mark.parametrize("text", ["", "# header only\n", "x12 _301_ sky130_fd_sc_hd__dfrtp_1\n",
+                                  "x12 _301_ sky130_fd_sc_hd__dfxtp_1 q\n"])
+def test_flop_map_rejects_a_garbled_or_unknown_line(text):
+    with pytest.raises(SystemExit):
+        logic_power.read_flops(text)
+
+
+def test_replay_log_gives_states_and_outputs():
+    flops = logic_power.read_flops(FLOP_MAP)
+    states, outputs = logic_power.read_replay(REPLAY_GOOD, flops, (27, 40, 13))
+    assert states == {"_301_": 1, "_330_": 0}
+    assert outputs[0] == 1 and outputs[1] == 0 and len(outputs) == 34
+
+
+@pytest.mark.parametrize("log", [
+    REPLAY_GOOD.replace("ready_cycle = 165", "ready_cycle = 164"),
+    REPLAY_GOOD.replace("ready_cycle = 165", "ready_cycle = -1"),
+    REPLAY_GOOD.replace("trims = 27 40 13", "trims = 27 13 40"),
+    REPLAY_GOOD.replace("flop _330_ 0\n", ""),
+    REPLAY_GOOD.replace("flop _330_ 0", "flop _330_ x"),
+    REPLAY_GOOD.replace("flop _330_ 0", "flop _301_ 0"),
+    REPLAY_GOOD.replace("flop _330_ 0", "flop _330_ 0\nflop _999_ 1"),
+    REPLAY_GOOD.replace("outputs = 1", "outputs = x"),
+    REPLAY_GOOD.replace("replay done\n", ""),
+    "",
+])
+def test_replay_log_rejects_a_wrong_or_garbled_run(log):
+    flops = logic_power.read_flops(FLOP_MAP)
+    with pytest.raises(SystemExit):
+        logic_power.read_replay(log, flops, (27, 40, 13))
+
+
+def test_initial_conditions_set_both_slave_nodes_by_polarity():
+    flops = logic_power.read_flops(FLOP_MAP)
+    lines = logic_power.initial_conditions(flops, {"_301_": 1, "_330_": 0}, 1.8).splitlines()
+    assert lines[0] == ".ic v(xlogic.x12.a_1108_47#)=1.8 v(xlogic.x12.a_1283_21#)=0"
+    assert lines[1] == (".ic v(xlogic.x40.a_1032_413#)=0 v(xlogic.x40.a_1182_261#)=1.8"
+                        " v(xlogic.x40.a_1602_47#)=1.8")
+    flipped = logic_power.initial_conditions(flops, {"_301_": 0, "_330_": 1}, 1.8).splitlines()
+    assert flipped[0] == ".ic v(xlogic.x12.a_1108_47#)=0 v(xlogic.x12.a_1283_21#)=1.8"
+
+
+def test_power_window_holds_whole_periods_after_one_settling_period():
+    start, stop = logic_power.window()
+    period = 1 / 32768
+    assert (stop - start) / period == pytest.approx(logic_power.POWER_PERIODS)
+    assert start - logic_power.CLOCK_START_S == pytest.approx(1.25 * period)
+
+
+def test_output_levels_reject_a_node_at_mid_supply():
+    names = logic_power.state_pins()
+    found = {f"final_{n}": 0.0 for n in names}
+    found["final_ready"] = 1.8
+    levels = logic_power.read_levels(found, "final", 1.8)
+    assert levels[0] == 1 and sum(levels) == 1
+    found["final_cal"] = 0.9
+    with pytest.raises(SystemExit):
+        logic_power.read_levels(found, "final", 1.8)
+
+
+def test_state_pins_run_from_ready_to_trim1_bit_0():
+    names = logic_power.state_pins()
+    assert names[:5] == ["ready", "cal", "preset4", "preset3", "preset2"]
+    assert names[-1] == "trim1_0" and len(names) == 34

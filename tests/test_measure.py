@@ -201,6 +201,28 @@ def test_read_figures_and_table(tmp_path):
         measure.read_table(str(path), 2)
 
 
+def test_a_blown_up_waveform_fails():
+    for text in ("ready_ms = nan\n", "dnl_abs_max_lsb = inf\n", "power_uw = -nan\n"):
+        with pytest.raises(ValueError):
+            measure.read_figures(text)
+
+
+def test_a_table_with_nan_fails(tmp_path):
+    path = tmp_path / "table.dat"
+    path.write_text(" 0.1 1.0 0.1 2.0\n 0.2 nan 0.2 4.0\n")
+    with pytest.raises(ValueError):
+        measure.read_table(str(path), 2)
+    path.write_text(" 0.1 1.0 0.1 2.0\n 0.2 3.0 0.2 inf\n")
+    with pytest.raises(ValueError):
+        measure.read_table(str(path), 2)
+
+
+def test_value_at_refuses_nan_samples():
+    with pytest.raises(ValueError):
+        measure.value_at([0.0, 1.0, 2.0], [0.0, math.nan, 1.0], 1.5)
+    assert measure.value_at([0.0, 1.0, 2.0], [0.0, 0.5, 1.0], 1.5) == 0.5
+
+
 def test_settle_time_of_an_exponential_in_both_directions():
     tau = 10e-6
     times = [k * 1e-7 for k in range(2001)]

@@ -161,7 +161,7 @@ def range_ends(inputs, currents, reference, low=0.1, high=0.9):
 def value_at(times, values, when):
     """Sample of a staircase waveform at time when (last point at or before)."""
     times = _finite(times, "times")
-    values = list(values)
+    values = _finite(values, "values")
     if len(values) != len(times):
         raise ValueError("times and values differ in length")
     if when < times[0] or when > times[-1]:
@@ -260,7 +260,10 @@ def band_rms(frequency, density, low, high):
 # ------------------------------------------------------------------------------
 
 def read_figures(text):
-    """Lines 'name = number' of a simulator log, as a dictionary."""
+    """Lines 'name = number' of a simulator log, as a dictionary.
+
+    A figure printed as nan or inf raises, because it comes from a waveform
+    that blew up or a measurement that found nothing."""
     figures = {}
     for line in text.splitlines():
         if "=" not in line:
@@ -270,9 +273,12 @@ def read_figures(text):
         if not name.replace("_", "").isalnum():
             continue
         try:
-            figures[name] = float(value.split()[0])
+            number = float(value.split()[0])
         except (ValueError, IndexError):
             continue
+        if not math.isfinite(number):
+            raise ValueError(f"figure {name} is {value.split()[0]}")
+        figures[name] = number
     return figures
 
 
@@ -290,6 +296,8 @@ def read_table(path, columns):
             if len(fields) != 2 * columns:
                 raise ValueError(f"{path}:{number}: expected {2 * columns} fields")
             values = [float(f) for f in fields]
+            if not all(math.isfinite(v) for v in values):
+                raise ValueError(f"{path}:{number}: non-finite sample")
             rows.append([values[0]] + values[1::2])
     if not rows:
         raise ValueError(f"{path} holds no data")

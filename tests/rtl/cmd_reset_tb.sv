@@ -7,7 +7,7 @@
 module cmd_reset_tb;
 
     localparam real PERIOD_NS = 1.0e9 / 32768.0;
-    localparam int  OUTPUTS   = 47;
+    localparam int  OUTPUTS   = 50;
 
     logic        clk   = 1'b0;
     logic        por_n = 1'bx;
@@ -15,7 +15,7 @@ module cmd_reset_tb;
     logic        watch = 1'b0;
     logic [1:8]  b     = 8'b0111_1111;
     logic [9:0]  din;
-    logic [46:0] dout;
+    logic [49:0] dout;
 
     int passed = 0;
     int failed = 0;
@@ -28,7 +28,8 @@ module cmd_reset_tb;
 
     cmd_logic dut (
         .din     (din),
-        .control (dout[46:16]),
+        .control (dout[49:34]),
+        .trim    (dout[33:16]),
         .result  (dout[15:0])
     );
 
@@ -36,10 +37,11 @@ module cmd_reset_tb;
     // Output names
     // ------------------------------------------------------------------------------
 
-    // dout = {ready, cal, steer[7:0], half[3:1], trim3, trim2, trim1, gray, code}
+    // dout = {ready, cal, preset[4:2], steer[7:0], half[3:1], trim3, trim2, trim1, gray, code}
     function automatic string output_name(input int index);
-        if      (index == 46) output_name = "ready";
-        else if (index == 45) output_name = "cal";
+        if      (index == 49) output_name = "ready";
+        else if (index == 48) output_name = "cal";
+        else if (index >= 45) output_name = $sformatf("preset[%0d]", index - 43);
         else if (index >= 37) output_name = $sformatf("steer[%0d]", index - 37);
         else if (index >= 34) output_name = $sformatf("half[%0d]",  index - 33);
         else if (index >= 28) output_name = $sformatf("trim3[%0d]", index - 28);
@@ -54,7 +56,7 @@ module cmd_reset_tb;
     // ------------------------------------------------------------------------------
 
     // An output counts once, at the first check that finds it X or Z
-    logic [46:0] unknown = '0;
+    logic [49:0] unknown = '0;
 
     task automatic find_unknown(input string phase);
         for (int i = 0; i < OUTPUTS; i++) begin
@@ -72,8 +74,8 @@ module cmd_reset_tb;
     // Reset values
     // ------------------------------------------------------------------------------
 
-    // ready, cal, steer, half, trims 32, 32, 32, then gray and code of b1..b8
-    localparam logic [46:0] RESET_VALUE = {1'b0, 1'b0, 8'h00, 3'b000,
+    // ready, cal, preset, steer, half, trims 32, 32, 32, then gray and code of b1..b8
+    localparam logic [49:0] RESET_VALUE = {1'b0, 1'b0, 3'b000, 8'h00, 3'b000,
                                            6'd32, 6'd32, 6'd32, 8'h00, 8'h00};
 
     task automatic check_reset(input string phase);
@@ -110,17 +112,24 @@ module cmd_reset_tb;
         #(0.5 * PERIOD_NS);
         check_reset("released, synchroniser passed");
 
-        // assert again inside search 1
-        wait (cycle == 50);
+        // assert again in the preset cycle of trial 4 of search 1
+        wait (cycle == 49);
         #(0.3 * PERIOD_NS);
+        if (dout[47:45] === 3'b001) begin
+            passed++;
+            $display("PASS preset[2] alone high in cycle 49");
+        end else begin
+            failed++;
+            $display("FAIL preset = %b in cycle 49, expected 001", dout[47:45]);
+        end
         por_n = 1'b0;
         #100;
-        check_reset("por_n asserted inside search 1");
+        check_reset("por_n asserted in a preset cycle");
 
         // assert again with the clock stopped after ready
         #(2.0 * PERIOD_NS);
         por_n = 1'b1;
-        wait (dout[46] === 1'b1);
+        wait (dout[49] === 1'b1);
         #(10.0 * PERIOD_NS);
         run = 1'b0;
         #(2.0 * PERIOD_NS);

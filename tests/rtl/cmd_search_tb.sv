@@ -7,7 +7,8 @@
 module cmd_search_tb;
 
     localparam real PERIOD_NS   = 1.0e9 / 32768.0;
-    localparam real RESPONSE_NS = 2.0 * PERIOD_NS;
+    localparam int  HOLD_CYCLES = 4;
+    localparam int  READY_CYCLE = 165;
 
     logic       clk   = 1'b0;
     logic       por_n = 1'b0;
@@ -20,6 +21,7 @@ module cmd_search_tb;
     logic [5:0] trim3;
     logic [3:1] half;
     logic [7:0] steer;
+    logic [4:2] preset;
     logic       ready;
 
     int passed = 0;
@@ -27,19 +29,22 @@ module cmd_search_tb;
 
     always #(PERIOD_NS / 2.0) clk = ~clk;
 
-    cmd_ctrl dut (
-        .clk   (clk),
-        .por_n (por_n),
-        .b2    (b2),
-        .b3    (b3),
-        .b4    (b4),
-        .cal   (cal),
-        .trim1 (trim1),
-        .trim2 (trim2),
-        .trim3 (trim3),
-        .half  (half),
-        .steer (steer),
-        .ready (ready)
+    cmd_ctrl #(
+        .HOLD_CYCLES (HOLD_CYCLES)
+    ) dut (
+        .clk    (clk),
+        .por_n  (por_n),
+        .b2     (b2),
+        .b3     (b3),
+        .b4     (b4),
+        .cal    (cal),
+        .trim1  (trim1),
+        .trim2  (trim2),
+        .trim3  (trim3),
+        .half   (half),
+        .steer  (steer),
+        .preset (preset),
+        .ready  (ready)
     );
 
     // ------------------------------------------------------------------------------
@@ -47,8 +52,9 @@ module cmd_search_tb;
     // ------------------------------------------------------------------------------
 
     // Gain in tenths of a trim LSB above code 0, half-LSB leg included. Each
-    // comparator reads high when its trimmed stage's gain exceeds the threshold,
-    // and answers two clock periods late to load the hold time.
+    // comparator reads high when its trimmed stage's gain exceeds the
+    // threshold, but only in the cycle that ends HOLD_CYCLES after its own
+    // preset was released; at any other time it reads the complement.
     int threshold1;
     int threshold2;
     int threshold3;
@@ -57,9 +63,39 @@ module cmd_search_tb;
         gain = 10 * trim + (half_on ? 5 : 0);
     endfunction
 
-    assign #(RESPONSE_NS) b2 = gain(trim1, half[1]) > threshold1;
-    assign #(RESPONSE_NS) b3 = gain(trim2, half[2]) > threshold2;
-    assign #(RESPONSE_NS) b4 = gain(trim3, half[3]) > threshold3;
+    realtime    released [4:2] = '{-1.0e12, -1.0e12, -1.0e12};
+    logic [4:2] truth;
+    logic [4:2] decided;
+    realtime    now;
+
+    always @(negedge preset[2]) released[2] = $realtime;
+    always @(negedge preset[3]) released[3] = $realtime;
+    always @(negedge preset[4]) released[4] = $realtime;
+
+    assign truth[2] = gain(trim1, half[1]) > threshold1;
+    assign truth[3] = gain(trim2, half[2]) > threshold2;
+    assign truth[4] = gain(trim3, half[3]) > threshold3;
+
+    always begin
+        #(PERIOD_NS / 8.0);
+        now = $realtime;
+        for (int n = 2; n <= 4; n++) begin
+            if (now >= released[n] + (HOLD_CYCLES - 0.5) * PERIOD_NS &&
+                now <  released[n] + (HOLD_CYCLES + 0.5) * PERIOD_NS && !preset[n])
+                decided[n] = truth[n];
+            else
+                decided[n] = ~truth[n];
+        end
+    end
+
+    assign {b2, b3, b4} = {decided[2], decided[3], decided[4]};
+
+    // Count the cycles from por_n to ready, and the presets outside cal
+    int cycle;
+    int stray;
+
+    always @(posedge clk) if (por_n) cycle <= cycle + 1;
+    always @(negedge clk) if (!cal && preset !== 3'b000) stray++;
 
     // ------------------------------------------------------------------------------
     // Checks
@@ -91,17 +127,24 @@ module cmd_search_tb;
 
         por_n = 1'b0;
         #(3.3 * PERIOD_NS);
+        cycle = 0;
+        stray = 0;
         por_n = 1'b1;
 
         fork
             wait (ready === 1'b1);
-            #(200.0 * PERIOD_NS);
+            #(250.0 * PERIOD_NS);
         join_any
         disable fork;
+        #1;
 
         if (ready !== 1'b1) begin
             failed++;
             $display("FAIL ready never rose");
+        end else if (cycle != READY_CYCLE || stray != 0) begin
+            failed++;
+            $display("FAIL ready at edge %0d, not %0d, with %0d presets outside cal",
+                     cycle, READY_CYCLE, stray);
         end else begin
             check_search("search 1", threshold1, trim1, half[1], code);
             check_search("search 2", threshold2, trim2, half[2], code2);

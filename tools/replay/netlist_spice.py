@@ -17,6 +17,9 @@ LINE_WIDTH = 100
 WIRE_F       = 1.5e-15
 WIRE_SINK_F  = 0.5e-15
 
+# Flip-flops, whose states the logic power bench loads
+FLOP_PREFIX  = "sky130_fd_sc_hd__df"
+
 
 # ------------------------------------------------------------------------------
 # Kit cells
@@ -130,7 +133,7 @@ def wrap(words, first):
     return lines
 
 
-def convert(netlist_path, library_path, top, output_path, cells_path=None):
+def convert(netlist_path, library_path, top, output_path, cells_path=None, flops_path=None):
     with open(netlist_path) as handle:
         netlist = json.load(handle)
     if top not in netlist["modules"]:
@@ -150,7 +153,8 @@ def convert(netlist_path, library_path, top, output_path, cells_path=None):
 
     count = 0
     sinks = {}
-    for _, cell in sorted(module["cells"].items()):
+    flops = []
+    for cell_name, cell in sorted(module["cells"].items()):
         kind = cell["type"]
         if kind not in pins:
             raise ValueError(f"cell {kind} is not in the kit library")
@@ -176,6 +180,10 @@ def convert(netlist_path, library_path, top, output_path, cells_path=None):
             raise ValueError(f"{kind} has no pin {sorted(extra)} in the kit library")
         count += 1
         lines += wrap(nodes + [kind], f"x{count}")
+        if kind.startswith(FLOP_PREFIX):
+            if "Q" not in cell["connections"]:
+                raise ValueError(f"flip-flop {cell_name} has no Q pin")
+            flops.append((f"x{count}", cell_name, kind, nodes[pins[kind].index("Q")]))
 
     # Load every net driven inside the block, because the kit cells carry no
     # junction or wire capacitance and a bare gate switches in a few ps, far
@@ -208,6 +216,13 @@ def convert(netlist_path, library_path, top, output_path, cells_path=None):
             handle.write("\n".join(header) + "\n".join(bodies))
         print(f"{cells_path}: {len(bodies)} kit cells")
 
+    # One line a flip-flop: SPICE instance, cell name as in the Verilog netlist, kind, Q node
+    if flops_path:
+        with open(flops_path, "w") as handle:
+            handle.write(f"# {flops_path.split('/')[-1]} : flip-flops of {top}\n")
+            handle.writelines(" ".join(flop) + "\n" for flop in flops)
+        print(f"{flops_path}: {len(flops)} flip-flops")
+
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
@@ -216,10 +231,11 @@ def main():
     parser.add_argument("top",     help="module to write")
     parser.add_argument("output",  help="SPICE file to write")
     parser.add_argument("--cells", help="SPICE file to write the kit cells in use to")
+    parser.add_argument("--flops", help="text file to write the flip-flop map to")
     arguments = parser.parse_args()
     try:
         convert(arguments.netlist, arguments.library, arguments.top, arguments.output,
-                arguments.cells)
+                arguments.cells, arguments.flops)
     except (OSError, ValueError, KeyError, json.JSONDecodeError) as error:
         print(f"netlist_spice: {error}", file=sys.stderr)
         return 1
