@@ -75,14 +75,41 @@ Table 1 lists each failure met in the circuits, its cause and its fix.
      - vmid, and with it vbn, was restored to its first level.
    * - Start-up of 1.43 ms at tt against 1 ms
      - The sink gate line carries about 170 pF of stacked gates and is
-       charged by a diode-connected master of about 1 uS.
-     - Open. Listed in signoff/pending.
+       charged by a diode-connected master of about 1 uS. The bypass
+       replicas then charge vbn and vbp at only 296 pA, about 1 mV per us,
+       so a faster nsink alone still leaves vbn near 0.74 V of 1.21 V at
+       800 us (study deck of the bias bank at tt, schematic).
+     - Open. A 4x master fed from iref, with presets that hold vmid and vbn
+       at vdd and vbp at vss until pcomp is up, settled every line by about
+       700 us at slow_cold in one own run of a start-up deck (schematic),
+       with a few millivolts of step-to-step jitter left on vbp, vmid and
+       x. It was not run at tt or fast_hot, nor against the follower,
+       noise and overload rows, so it is kept off the main line and
+       startup stays in signoff/pending.
    * - Decision time of 81 us to 108 us against about 45 us
      - The summing node holds 60 fF to 68 fF at the fold, and the quiescent
        current of the bypass pair cannot rise because the off-branch leakage
        is already 17 pA against 20 pA at fast_hot.
-     - Open. The calibration-only preset of the decision node is the planned
-       remedy.
+     - The read stage's summing node is preset to vmid for one cycle of
+       each 7-cycle trial, then held 4 cycles. Own stage bench runs at the
+       three corners (schematic) decide a 31 pA overdrive in at most 7.8 us
+       from either previous state, a margin of 15.6 or more over the
+       122 us hold.
+   * - Preset release kick of 2.2 mV to 2.8 mV
+     - The first transmission gate (W 0.84, low-Vt PMOS, exact half-size
+       dummies) left more than half of its channel charge on the summing
+       node, and the low-Vt PMOS charge moved with the corner.
+     - NMOS and regular-Vt PMOS of 0.42/1 with dummies of half the length,
+       the PMOS dummy widened to 0.56. Own stage bench runs give 0.02 mV to
+       0.17 mV at the three corners (schematic).
+   * - Untrimmed stage gains 3.6 % to 12.9 % off under mismatch
+     - The excess diode and its copy in the upper branch are single devices
+       of 1/4 at up to 50 nA, so their Vt mismatch sets the upper-branch
+       gain (sigma 5 % to 6.5 %, 12 samples of stage_mc at tt, schematic).
+       The lower-branch gains hold 0.02 to 0.04 in sigma.
+     - Open. Listed in signoff/pending as raw_gain_mismatch. Stages 1 to 3
+       carry the same copy mirror, and calibration trims only their lower
+       branch.
    * - Codes 127 and 128 missing in the first DC sweep at tt
      - Near the stage-one fold y1 falls to a few hundred picoamperes, and
        its output mirror then follows with a time constant of tens of
@@ -105,6 +132,27 @@ Table 1 lists each failure met in the circuits, its cause and its fix.
        just inside the range, with a slow window at the bottom like those at
        the folds, is the next step. The slow turn-on from below the range is
        also a recovery time of the converter after an underload.
+   * - Search residues up to 0.23 % against the 0.125 % of a half LSB
+     - The stage-one trim steps are not even. At tt with no mismatch the t0
+       step is 1.33 LSB and the half-LSB leg 0.63 LSB, and each carry into
+       t3, t4 and t5 steps back by about 0.65 LSB (own settled runs of the
+       trim leg, schematic). The search then ends up to about 0.7 LSB from
+       the threshold, about 0.17 %. The first cut's threshold bisection
+       also kept its last test point in 31 pA steps.
+     - The bisection now takes the middle of a 3.9 pA bracket with a preset
+       before each step. The uneven steps are open; the stacked fractional
+       legs and the half leg run 20 % to 35 % heavy for a reason not yet
+       isolated. The array term's sigma was 0.14 % over 30 samples, twice
+       the plan's 0.07 % (own trim_mc runs at tt, schematic).
+   * - Preset pins floating in the d_cosim benches
+     - The logic's pin list had no preset lines, so their kit buffers were
+       dropped and nothing drove the core's preset pins.
+     - The pin list carries preset4 to preset2.
+   * - Rising ramp 28 LSB late at code 1 with the calibrated trims
+     - The follower still cuts off below the range (own dc_sweep run at tt
+       on the schematic, two-segment ramps).
+     - Open. A gate clamp that holds the follower loop near its level at
+       1 LSB was drawn with the bias change above and is unverified.
    * - Summing-node voltage moved 22 mV by the solver
      - The default gmin of 1e-12 S adds picoamperes at every junction.
      - Benches run with gmin = 1e-15.
@@ -147,7 +195,8 @@ Table 2 lists each failure met in the benches and the simulator.
      - The source carries an explicit dc value equal to its first point.
    * - Icarus hung under d_cosim
      - The Icarus shim loops on a port wider than 32 bits.
-     - cmd_logic splits its outputs into control[30:0] and result[15:0].
+     - cmd_logic splits its outputs into control[15:0], trim[17:0] and
+       result[15:0].
    * - A missing logic image passed silently
      - ngspice lowers the case of sim_args and keeps every output low when the
        image cannot be opened.
@@ -194,3 +243,57 @@ Table 2 lists each failure met in the benches and the simulator.
        frequency, 5.0 kHz against a band edge of 5.46 kHz.
      - The sweep runs to twice the band edge, and the integration
        interpolates the density at both edges.
+   * - Whole CI of 70 minutes on 8 cores, about 520 CPU-minutes
+     - Each calibration with the controller in d_cosim cost 11 to 13
+       CPU-minutes, and dc_sweep, step and power kept the clock and the
+       co-simulation running through their ramps and steps. Every operating
+       point of the whole chain costs 4 to 5 CPU-minutes (14,900 Newton
+       iterations of dynamic gmin stepping at tt; source stepping took
+       18,200 and an operating point by transient was no faster, own runs).
+     - Benches calibrate from the supply ramp without an operating point,
+       on bias, follower and stages 1 to 4 with a last stage as load. Ramps,
+       steps and the power window then run with the stored trims held
+       static by kit buffers, with no clock and no co-simulation. noise runs
+       to stage 1 with a load and decision_noise on the calibration circuit.
+       The DC sweep runs as two segments side by side, whose tails give the
+       headroom printout, so the two headroom operating points are gone.
+       Both configurations run side by side, and .ci/run prints its wall
+       and CPU minutes.
+   * - A .dc sweep of the whole chain was no way out
+     - Even from the previous point, most points fell back to gmin stepping
+       (own run at tt, 12 gmin-stepping restarts in the first part of a
+       640-point sweep, stopped after 15 CPU-minutes).
+     - The quasi-static two-way ramp stays the DC sweep.
+   * - Each ramp alone 1.6 LSB wrong at codes 124 and 131
+     - The ramp rate jumped from 300 to 20 us per LSB at the edges of the
+       slow window, and the chain's lag jumped with it onto one code.
+     - The time per LSB is 20 us plus 128 us over the distance from each
+       fold of stages 1 to 3, weighted by the stage's current, so the lag
+       in LSB stays nearly constant and changes gradually.
+   * - Codes 1 to 85 placed at the start of a ramp
+     - The segment began at its operating point, whose comparator state read
+       code 85 for the first samples (own dc_sweep run at tt, schematic).
+     - Each segment holds its input 100 us before ramping, and a level at
+       either end of its ramp fails the bench.
+   * - Noisy DNL near the top codes with 10 us per LSB
+     - A faster base rate left up to 2 LSB of lag on each ramp near the top
+       of the range, where the two ramps do not lag alike (own dc_sweep run
+       at tt, 0.90 LSB at code 243).
+     - The base rate stays at 20 us per LSB.
+   * - Stage bench over 15 CPU-minutes
+     - Its DC sweep through the fold needed gmin stepping at each point.
+     - A two-way transient ramp of the difference current, about
+       3 CPU-minutes.
+   * - Gain readings of the stage bench jumped by 0.5 %
+     - Trapezoidal integration rang on the ammeter currents.
+     - The stage decks use Gear integration.
+   * - Gate-level logic replay of 25 CPU-minutes
+     - Every clock edge costs about 50 time points of the kit cells,
+       whatever the clock rate, so a faster bench clock did not help (own
+       run, 29.7 CPU-minutes at 1 MHz).
+     - The calibration is replayed in Icarus on the gate-level netlist with
+       the kit's cell models, every flip-flop's state is loaded with .ic,
+       and the transistor netlist runs 5 periods of the 32.768 kHz clock.
+       All control outputs must equal the replay at both ends, or the bench
+       fails. 0.0455 uW at tt in 77 CPU-s, against 0.0427 uW from the whole
+       transistor replay of the old netlist (own runs, schematic).

@@ -13,7 +13,7 @@ The plan of the macro was reviewed before design by readers who had only the
 specification and the plan. Each finding below was worked as a concrete case.
 A second reading of the plan added the cases S1 and S2. Status is the state of
 the project as it stands in this repository, and the run that shows it is the
-one named in the last column.
+one named in the last column. The review of the first cut added R12 to R22.
 
 2. Findings
 ===========
@@ -48,7 +48,7 @@ Table 1 lists each finding, its fix and the test or run that covers it.
        PMOS diode (cells/cmd_stage_trim.spice).
      - dc_sweep at every corner, which also prints Vds - Vdsat of every
        conducting transistor stack at codes 16 and 240 with the trims that
-       the controller found, slow_cold included. In the CI run on the schematic no missing code and a
+       the controller found, slow_cold included. In the first cut's CI run on the schematic no missing code and a
        largest DNL of 0.82 LSB at slow_cold; the least margin of a device
        that must saturate is 7.1 mV at slow_cold, in the follower's output
        cascode. Met.
@@ -81,11 +81,8 @@ Table 1 lists each finding, its fix and the test or run that covers it.
      - A trial without synchroniser cycles settles 61 us, too short for a
        62 pA decision.
      - Five-cycle trials (3 hold, 2 synchroniser), 138 cycles in all.
-     - powerup at every corner; the stage bench prints the decision time from
-       the worst previous state. Own runs of the stage bench gave 99 us at
-       tt, 81 us at slow_cold and 108 us at fast_hot (schematic), over the
-       45 us that the 91 us hold allows with a margin of 2. Open; the
-       calibration-only preset of the decision node is the planned remedy.
+     - Replaced by the 7-cycle trial with a preset (R12, R18). powerup at
+       every corner, and decision_margin from the stage bench.
    * - R7
      - moderate
      - Stage-one terms were put on end codes, which DNL leaves out.
@@ -110,10 +107,10 @@ Table 1 lists each finding, its fix and the test or run that covers it.
        and flops.
      - The power bench adds the synthesised logic's supply power after ready.
      - power, which adds the supply power of the synthesised controller and
-       translator in kit cells (benches/logic_power.py) to the analog supply
-       power after a d_cosim calibration. In the CI run on the schematic the
-       total is 3.11 uW to 3.12 uW at the three corners, of which the logic
-       draws about 0.04 uW. Met.
+       translator in kit cells (benches/logic_power.py), with every
+       flip-flop loaded in the state that a gate-level replay of the
+       calibration leaves, to the analog supply power with the stored trims.
+       The power bench of the CI run of commit ae46c25 had not finished when this was written.
    * - R11
      - moderate
      - Above the range each stage doubles the excess, so an overload draws
@@ -138,6 +135,81 @@ Table 1 lists each finding, its fix and the test or run that covers it.
        decision_noise holds search 1 to 0.09 % of R/2 (1 sigma), the share
        that 0.125 + 2.4 x sqrt(0.07^2 + s^2) <= 0.4 % leaves beside the
        array term.
-     - decision_noise at every corner. In the CI run on the schematic search 1
+     - decision_noise at every corner. In the first cut's CI run on the schematic search 1
        holds 0.034 % at fast_hot, the worst corner (16.9 pA); searches 2 and
        3 hold 0.058 % and 0.130 %, printed only. Met.
+   * - R12
+     - serious
+     - trim_mc found its trims with settled holds, so the stage-one row never
+       saw the controller's decision errors.
+     - The read stage's summing node is preset for one cycle of each trial,
+       then held 4 cycles; trim_mc runs that schedule.
+     - trim_mc runs the controller's own schedule on bias, follower, stage 1,
+       stage 2 and a load, and prints the array term and the residue apart.
+       In the CI run of commit ae46c25 the worst of 30 samples is 0.261 % (schematic). Held.
+   * - R13
+     - serious
+     - Start-up of 1.40 ms to 1.57 ms against 1 ms, and the wait began the
+       searches on a moving bias.
+     - A faster master with a wait of 24 cycles.
+     - startup at every corner. The 24-cycle wait is in cmd_ctrl, but the
+       faster bias is not on the main line (doc/design_notes.rst), so the
+       first trials still run while vbn and vbp settle. Not held; startup is
+       in signoff/pending.
+   * - R14
+     - serious
+     - Whole CI of 70 minutes on 8 cores.
+     - Calibration on the smallest circuit, then static trims with no clock.
+     - .ci/run prints its wall and CPU minutes, and the README keeps each
+       bench's CPU minutes. The CI run had not ended when this was
+       written, after more than 70 minutes. Not held against 45 minutes.
+   * - R15
+     - moderate
+     - No macro top netlist.
+     - cmd_adc from cmd_core and the flow's netlist.
+     - Not built (the flow is not built).
+   * - R16
+     - moderate
+     - The fold lag distorts fast signals and no row sees it.
+     - The model carries a current-dependent delay.
+     - Not built (the model is not built).
+   * - R17
+     - moderate
+     - The follower turns on about 450 us late after an underload.
+     - The overload bench prints the recovery time.
+     - Not built on the main line (signoff/pending, underload_recovery).
+   * - R18
+     - serious
+     - The read node is an RC, and a plain preset switch kicks and leaks.
+     - 4-cycle hold, long-channel transmission-gate preset with half-size
+       dummies.
+     - The stage bench prints C, g, the kick and the decision times for
+       cmd_stage_trim and a stage-4 cmd_stage; decision_margin at least 2.
+       Own stage bench runs at the three corners gave 15.6 to 21.8 (schematic); the CI run had not reached the stage bench when this was written. The extracted node is not built.
+   * - R19
+     - serious
+     - The budget did not explain the first cut's 0.75 LSB at tt.
+     - Budget rebuilt, worst codes to be explained.
+     - dc_sweep prints its six worst codes and the hysteresis at every
+       corner (doc/design_notes.rst). In the CI run of commit ae46c25 the sweep was not finished when this was written.
+   * - R20
+     - serious
+     - The CPU budget summed past 300 CPU-minutes before faults and model.
+     - Budget rebuilt from measured times.
+     - README table of each bench's CPU minutes from the CI run.
+       Not held (see R14).
+   * - R21
+     - serious
+     - A model answering with the settled bit cannot see the schedule.
+     - Timed model in a cocotb bench.
+     - Not built. The Icarus tests assert the cycle pattern of every trial
+       (one preset cycle on the read stage's line only, the hold, the read)
+       and ready at 165 cycles.
+   * - R22
+     - serious
+     - The DNL figure was set by the bench's rate steps and the follower's
+       late turn-on.
+     - Gradual ramp rate, follower regulating below the range.
+     - dc_sweep at every corner with the inverse-distance rate. The
+       follower change is not on the main line, so the lowest codes still
+       carry its delay. Partly held.

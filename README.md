@@ -11,97 +11,113 @@ y(n) = 2 |y(n-1) - R/2| in continuous time with a common-gate bypass pair and
 a cascoded 1:2 mirror. The comparator of each stage reads which branch of the
 bypass pair conducts, so the eight bits form a Gray code that settles in
 parallel. A small controller trims the mirrors of stages 1 to 3 after
-power-up on a 32.768 kHz clock, then raises ready.
+power-up on a 32.768 kHz clock, then raises ready. Each of its trials
+presets the summing node of the stage that it reads to the comparator's trip
+point for one cycle, then holds it four cycles before the read.
 
 ```
  vin --> cmd_input --x--> [cal: x off] --> stage1 --y1--> stage2 --y2--> ... --y7--> stage8
                                            | trim1, steer  | trim2 (stage3: trim3)     |
  iref --> cmd_bias --> biases to every block                |                           |
                                            b1              b2         ...              b8
- clk, por_n --> cmd_ctrl --> trim1..3, half[3:1], steer[7:0], cal, ready
+ clk, por_n --> cmd_ctrl --> trim1..3, half[3:1], steer[7:0], preset[4:2], cal, ready
  b1..b8 --> cmd_gray2bin --> gray[7:0], code[7:0]
 ```
 
 ## 1. Results
 
 Table 1 gives each row of the specification and the project's own rows with
-its figure at each corner. Every figure comes from the CI run of
-`signoff run signoff/cmd_adc.toml` (the stage row from
-`signoff run signoff/cmd_stage_trim.toml`) on the schematic with estimated
+its figure at each corner. Every figure comes from the whole run of `.ci/run`
+on a fresh clone of commit ae46c25
+(`signoff run signoff/cmd_adc.toml`, the comparator_threshold row from
+`signoff run signoff/cmd_stage_trim.toml`), on the schematic with estimated
 wire loads. No block is drawn or extracted yet, so the rows that the
 specification asks on extracted stages are met on the schematic only. Every
 row that is not met stands in signoff/pending with its figures.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| typ_missing_codes (codes) | at most 0 | 0 | | | met on the schematic |
-| typ_dnl (LSB) | at most 0.9 | 0.75 | | | met on the schematic |
-| missing_codes (codes) | at most 0 | 0 | 0 | 0 | met on the schematic |
-| dnl (LSB) | at most 0.9 | 0.75 | 0.82 | 0.80 | met on the schematic |
-| dnl_tight (LSB, stretch) | at most 0.5 | 0.75 | 0.82 | 0.80 | missed (stretch) |
-| ready (ms) | at most 6 | 4.406 | 4.405 | 4.406 | met on the schematic |
-| startup (us) | at most 1000 | 1570 | 1497 | 1399 | missed, pending |
-| stage1_gain_error (%, worst of 30 samples) | at most 0.4 | 0.294 | | | met on the schematic |
-| stage1_gain_spread_raw (%, sigma) | no limit | 1.23 | | | measured |
-| step_settling (LSB) | at most 1 | 0 | 0 | 1 | met on the schematic |
-| power (uW, at 37 C and 1.8 V) | at most 14 | 3.12 | 3.12 | 3.11 | met on the schematic |
-| noise (mV) | at most 0.78 | 0.239 | 0.289 | | met on the schematic |
-| follower_phase_margin (deg) | at least 45 | 74.8 | 74.4 | 75.5 | met on the schematic |
+| typ_missing_codes (codes) | at most 0 |  |  |  | not finished when this was written |
+| typ_dnl (LSB) | at most 0.9 |  |  |  | not finished when this was written |
+| missing_codes (codes) | at most 0 |  |  |  | not finished when this was written |
+| dnl (LSB) | at most 0.9 |  |  |  | not finished when this was written |
+| dnl_tight (LSB, stretch) | at most 0.5 |  |  |  | not finished when this was written |
+| ready (ms) | at most 6 | 5.230 | 5.229 | 5.230 | met on the schematic |
+| startup (us) | at most 1000 | 1571 | 1497 | 1400 | missed, pending |
+| step_settling (LSB) | at most 1 |  |  |  | not finished when this was written |
+| power (uW, at 37 C and 1.8 V) | at most 14 |  |  |  | not finished when this was written |
+| noise (mV) | at most 0.78 | 0.239 | 0.289 |  | met on the schematic |
+| follower_phase_margin (deg) | at least 45 |  |  |  | not finished when this was written |
+| overload_codes (codes, project row) | at most 0 |  |  |  | not finished when this was written |
+| decision_noise (%, project row) | at most 0.09 |  |  |  | not finished when this was written |
+| decision_margin (x, project row) | at least 2 |  |  |  | not finished when this was written |
+| stage1_gain_error (%, worst of 30 samples) | at most 0.4 | 0.261 | | | met on the schematic |
 | model_agreement, model_sndr | | | | | not built, pending |
 | logic_bench, logic_reset | at most 0 | 0 | | | met in Icarus |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built, pending |
-| overload_codes (codes, project row) | at most 0 | 0 | 0 | 0 | met on the schematic |
-| decision_noise (%, project row) | at most 0.09 | 0.032 | 0.031 | 0.034 | met on the schematic |
-| comparator_threshold (pA, cmd_stage_trim) | at most 25 | 1.55 | 3.49 | 0.34 | met on the schematic, layout pending |
+| threshold_mismatch (pA, 12 samples, project row) | at most 25 | | | | met in own stage_mc runs (13.4 pA worst) |
+| raw_gain_mismatch (%, 12 samples, project row) | at most 0.5 | | | | missed in own stage_mc runs (12.9 % worst), pending |
+| comparator_threshold (pA, cmd_stage_trim) | at most 25 | | | | layout pending |
 
-Figure 1 shows the DNL at tt from the same run (doc/dnl_tt.png, made by
-`python3 tools/plot_dnl.py` from the bench's dnl.csv). The low codes lean
-negative partly because the rising ramp starts late at the bottom of the
-range (doc/design_notes.rst).
+The stage bench decides a 31 pA overdrive from either previous state with
+the preset acting. In own runs of the stage bench at the three corners
+(schematic) the summing node of cmd_stage_trim held 71 fF to 74 fF and
+0.62 nS to 0.68 nS at the trip point, the preset's release kick was 0.02 mV
+to 0.17 mV, and the slowest decision took 7.8 us against the 122 us hold.
 
-![Figure 1. DNL after calibration at tt, schematic](doc/dnl_tt.png)
+The mismatch run stage_mc (12 fixed-seed samples at tt) holds the comparator
+threshold within 25 pA, but the untrimmed gains of stages 4 to 7 miss their
+0.5 % budget, because the upper-branch excess diode and its copy are single
+small devices (doc/design_notes.rst). That row stands in signoff/pending.
 
-The overload bench held codes 0 and 255 with the input 0.2 V beyond each end
-of the range at every corner, and printed a supply power of 10.2 uW at tt,
-6.6 uW at slow_cold and 12.3 uW at fast_hot above the range (same CI run,
-schematic).
-
-The stage bench also printed the decision time of a 62 pA last trial from
-the worst previous state: 99 us at tt, 81 us at slow_cold and 108 us at
-fast_hot (same CI run, schematic), against the 45 us that the 91 us hold
-allows with a margin of 2. The searches still stored the trims that give the
-linearity above, and dc_sweep, step and power judge those trims. The
-calibration-only preset of the decision node remains the planned remedy.
-
-The DC sweep ramps at 20 us per LSB and slows to 300 us per LSB near the
-stage-one fold and 80 us per LSB near the stage-two folds, where a stage
-output runs at a few hundred picoamperes and its mirror follows slowly
-(doc/design_notes.rst). It then prints Vds - Vdsat of every conducting
-transistor stack. The least margin among the
-devices that must saturate was 23.8 mV at tt, 7.1 mV at slow_cold and
-55.0 mV at fast_hot, each in the output cascode of the follower (same CI
-run, schematic). The follower's
-clamp devices, the comparators' output limiters and the half-LSB steering
-switches also appear in the list with margins from -29.7 mV to 10.5 mV,
-because they run in triode by design once their node has settled.
+The DC sweep ramps at 20 us per LSB plus 128 us per LSB divided by the
+distance in LSB from each fold of stages 1 to 3, weighted by that stage's
+current, so the chain's lag in LSB changes gradually from code to code. It
+runs with the stored trims held static, in two segments side by side, and
+prints its six worst codes, the hysteresis between its ramps and Vds - Vdsat
+of every conducting transistor stack. The lowest codes still carry the
+follower's late turn-on from below the range (doc/design_notes.rst).
 
 ## 2. Use
 
 Two commands do all set-up on a fresh machine of the project's kind and run
 everything from source. The first runs the main job, the whole sign-off of
-every configuration in signoff/. The second passes the tests: the pytest
-tests of the measurements, the Icarus tests of the logic, and then the same
-sign-off.
+every configuration in signoff/, side by side. The second passes the tests:
+the pytest tests of the measurements, the Icarus tests of the logic, and then
+the same sign-off.
 
 ```
 make signoff
 make test
 ```
 
-CI runs `.ci/run`, which calls `make setup` and `make test`. A whole run
-took 70 minutes on 8 cores, against an aim of 30 minutes. The DC sweep alone
-takes about 50 minutes at each corner, because a whole-chain operating point
-needs gmin stepping and the sweep is a slow transient ramp.
+CI runs `.ci/run`, which calls `make setup` and `make test` and prints its
+wall and CPU minutes at the end. That run had not ended when this was written, more than 70 minutes after it began on 8 cores, so the 45-minute limit and the aim of 240 CPU-minutes are not met yet.
+
+Table 2 gives the CPU minutes of each command bench at each corner in that
+run, as each bench printed it (`python3 tools/cpu_table.py
+build/signoff/cmd_adc`). Benches that print no figure show a dash.
+
+| bench | tt | slow_cold | fast_hot |
+|---|---|---|---|
+| dc_sweep | - | - | - |
+| follower_loop | - | - |  |
+| noise | 4.1 | 4.2 |  |
+| power |  |  |  |
+| powerup | 28.6 | 15.8 | 17.0 |
+| startup | - | - | - |
+| step | - | - | - |
+| trim_mc | - |  |  |
+| total printed | 69.7 | | |
+
+Benches still running when this was written have no figure yet.
+
+Every bench that needs trims calibrates for itself. The supply ramps from 0,
+and the controller in d_cosim runs its whole search on the bias, the follower
+and stages 1 to 4 with a last stage as load, which also spares the
+whole-chain operating point. Ramps, steps and the power window then run on
+the whole chain with the stored trims held by kit buffers, with no clock and
+no co-simulation.
 
 The project needs the sign-off command `signoff`, which judges every row of
 the specification against the benches. Its last line is the verdict, and only
