@@ -511,7 +511,7 @@ echo "ready_level = $&ready_level"
 .endc
 .end
 """
-    log = run(corner, "calibration", text, minutes=40)
+    log = run(corner, "calibration", text, minutes=90)
     found = figures(log, ["ready_at_s", "ready_level"] + [f"found_code{s}" for s in (1, 2, 3)])
     if found["ready_level"] < corner.vdd / 2 or found["ready_at_s"] >= READY_LIMIT * 0.999:
         sys.exit(f"board: ready did not rise within {READY_LIMIT * 1e3:.1f} ms")

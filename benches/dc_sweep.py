@@ -38,6 +38,7 @@ FOLD_STAGES = 3
 NEAREST_LSB = 0.5
 KNOT_LSB    = 0.25
 LEAD_LSB    = 4
+BOTTOM_LSB  = 16
 CUT_LSB     = 8
 STEP        = 5e-6
 HEADROOM_AT = (16, 240)
@@ -212,7 +213,9 @@ def main():
     names = [n for group in groups for n in group]
     decks, plans, first = {}, {}, 1
     for index, cut in enumerate(segment_cuts(len(HEADROOM_AT))):
-        start = low + (first - LEAD_LSB) * lsb
+        # Start well below the range, because the follower cuts off there
+        # and the falling ramp lags about 5 LSB at code 1.
+        start = low + (first - (BOTTOM_LSB if first == 1 else LEAD_LSB)) * lsb
         stop = low + (cut + LEAD_LSB) * lsb
         corners = both_ramps(ramp_knots(start, stop, low, lsb), START_HOLD)
         settle = board.code_centre(low, high, HEADROOM_AT[index])

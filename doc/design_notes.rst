@@ -297,3 +297,14 @@ Table 2 lists each failure met in the benches and the simulator.
        All control outputs must equal the replay at both ends, or the bench
        fails. 0.0455 uW at tt in 77 CPU-s, against 0.0427 uW from the whole
        transistor replay of the old netlist (own runs, schematic).
+   * - dc_sweep failed at tt and slow_cold in the CI run of commit ae46c25
+     - The falling ramp of the lowest segment ended 3 LSB below the range,
+       but the follower, cut off below the range, still held code 1 there,
+       so transition 1 lay at the end of its ramp and the bench stopped.
+     - The lowest segment starts 16 LSB below the range. Not yet rerun.
+   * - Calibration at fast_hot ran out of its 40 minutes in the same run
+     - With every core busy the calibration of the front chain took longer
+       than the time-out that board.py gave it.
+     - 90 minutes for a calibration, and longer bench time-outs for
+       dc_sweep, powerup, power and step. Not yet rerun; the run time is
+       itself the open item of the CI budget.

@@ -37,17 +37,17 @@ row that is not met stands in signoff/pending with its figures.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| typ_missing_codes (codes) | at most 0 |  |  |  | not finished when this was written |
-| typ_dnl (LSB) | at most 0.9 |  |  |  | not finished when this was written |
-| missing_codes (codes) | at most 0 |  |  |  | not finished when this was written |
-| dnl (LSB) | at most 0.9 |  |  |  | not finished when this was written |
-| dnl_tight (LSB, stretch) | at most 0.5 |  |  |  | not finished when this was written |
+| typ_missing_codes (codes) | at most 0 |  |  |  | bench failed in that run, see doc/design_notes.rst |
+| typ_dnl (LSB) | at most 0.9 |  |  |  | bench failed in that run, see doc/design_notes.rst |
+| missing_codes (codes) | at most 0 |  |  |  | bench failed in that run, see doc/design_notes.rst |
+| dnl (LSB) | at most 0.9 |  |  |  | bench failed in that run, see doc/design_notes.rst |
+| dnl_tight (LSB, stretch) | at most 0.5 |  |  |  | bench failed in that run, see doc/design_notes.rst |
 | ready (ms) | at most 6 | 5.230 | 5.229 | 5.230 | met on the schematic |
 | startup (us) | at most 1000 | 1571 | 1497 | 1400 | missed, pending |
-| step_settling (LSB) | at most 1 |  |  |  | not finished when this was written |
-| power (uW, at 37 C and 1.8 V) | at most 14 |  |  |  | not finished when this was written |
+| step_settling (LSB) | at most 1 | 1 | 0 |  | met at the corners that had finished |
+| power (uW, at 37 C and 1.8 V) | at most 14 | 3.13 | 3.14 | 3.16 | met on the schematic |
 | noise (mV) | at most 0.78 | 0.239 | 0.289 |  | met on the schematic |
-| follower_phase_margin (deg) | at least 45 |  |  |  | not finished when this was written |
+| follower_phase_margin (deg) | at least 45 | 74.8 | 74.4 | 75.5 | met on the schematic |
 | overload_codes (codes, project row) | at most 0 |  |  |  | not finished when this was written |
 | decision_noise (%, project row) | at most 0.09 |  |  |  | not finished when this was written |
 | decision_margin (x, project row) | at least 2 |  |  |  | not finished when this was written |
@@ -58,6 +58,13 @@ row that is not met stands in signoff/pending with its figures.
 | threshold_mismatch (pA, 12 samples, project row) | at most 25 | | | | met in own stage_mc runs (13.4 pA worst) |
 | raw_gain_mismatch (%, 12 samples, project row) | at most 0.5 | | | | missed in own stage_mc runs (12.9 % worst), pending |
 | comparator_threshold (pA, cmd_stage_trim) | at most 25 | | | | layout pending |
+
+In that run dc_sweep stopped at tt and slow_cold, because the follower, cut
+off below the range, still held code 1 at the end of the falling ramp, and
+at fast_hot its calibration ran out of its 40-minute time-out on the busy
+machine. The next commit starts the lowest segment 16 LSB below the range and
+lengthens the time-outs, and it was not rerun, so the linearity rows have no
+figure from this cut yet.
 
 The stage bench decides a 31 pA overdrive from either previous state with
 the preset acting. In own runs of the stage bench at the three corners
@@ -101,14 +108,19 @@ build/signoff/cmd_adc`). Benches that print no figure show a dash.
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | dc_sweep | - | - | - |
-| follower_loop | - | - |  |
+| decision_noise | - | - | - |
+| follower_loop | - | - | - |
+| logic_bench | - |  |  |
+| logic_reset | - |  |  |
 | noise | 4.1 | 4.2 |  |
+| overload | - | - | - |
 | power |  |  |  |
 | powerup | 28.6 | 15.8 | 17.0 |
+| stage | - |  |  |
 | startup | - | - | - |
-| step | - | - | - |
+| step | 20.4 | 19.7 | - |
 | trim_mc | - |  |  |
-| total printed | 69.7 | | |
+| total printed | 109.8 | | |
 
 Benches still running when this was written have no figure yet.
 
