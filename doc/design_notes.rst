@@ -308,3 +308,10 @@ Table 2 lists each failure met in the benches and the simulator.
      - 90 minutes for a calibration, and longer bench time-outs for
        dc_sweep, powerup, power and step. Not yet rerun; the run time is
        itself the open item of the CI budget.
+   * - Overload read code 85 at slow_cold 0.2 V below the range
+     - In the CI run of commit ae46c25 the operating point below the range
+       settled with stages 2 to 8 in a wrong state, the same pattern that
+       began the first dc_sweep segment. The bench takes its codes from an
+       operating point, which gmin stepping can leave in a false state.
+     - Open. The codes are to be read at the end of a short transient from
+       that point, as the headroom is now read in dc_sweep.

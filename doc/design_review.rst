@@ -161,8 +161,8 @@ Table 1 lists each finding, its fix and the test or run that covers it.
      - Whole CI of 70 minutes on 8 cores.
      - Calibration on the smallest circuit, then static trims with no clock.
      - .ci/run prints its wall and CPU minutes, and the README keeps each
-       bench's CPU minutes. The CI run had not ended when this was
-       written, after more than 70 minutes. Not held against 45 minutes.
+       bench's CPU minutes. The CI run took 80 minutes and 566.0
+       CPU-minutes. Not held against 45 minutes.
    * - R15
      - moderate
      - No macro top netlist.
@@ -185,7 +185,7 @@ Table 1 lists each finding, its fix and the test or run that covers it.
        dummies.
      - The stage bench prints C, g, the kick and the decision times for
        cmd_stage_trim and a stage-4 cmd_stage; decision_margin at least 2.
-       Own stage bench runs at the three corners gave 15.6 to 21.8 (schematic); the CI run had not reached the stage bench when this was written. The extracted node is not built.
+       In the CI run of commit ae46c25 the least margin is 12.8 (schematic). Held on the schematic. The extracted node is not built.
    * - R19
      - serious
      - The budget did not explain the first cut's 0.75 LSB at tt.

@@ -44,13 +44,13 @@ row that is not met stands in signoff/pending with its figures.
 | dnl_tight (LSB, stretch) | at most 0.5 |  |  |  | bench failed in that run, see doc/design_notes.rst |
 | ready (ms) | at most 6 | 5.230 | 5.229 | 5.230 | met on the schematic |
 | startup (us) | at most 1000 | 1571 | 1497 | 1400 | missed, pending |
-| step_settling (LSB) | at most 1 | 1 | 0 |  | met at the corners that had finished |
+| step_settling (LSB) | at most 1 | 1 | 0 | 1 | met on the schematic |
 | power (uW, at 37 C and 1.8 V) | at most 14 | 3.13 | 3.14 | 3.16 | met on the schematic |
 | noise (mV) | at most 0.78 | 0.239 | 0.289 |  | met on the schematic |
 | follower_phase_margin (deg) | at least 45 | 74.8 | 74.4 | 75.5 | met on the schematic |
-| overload_codes (codes, project row) | at most 0 |  |  |  | not finished when this was written |
-| decision_noise (%, project row) | at most 0.09 |  |  |  | not finished when this was written |
-| decision_margin (x, project row) | at least 2 |  |  |  | not finished when this was written |
+| overload_codes (codes, project row) | at most 0 | 0 | 85 | 0 | missed, pending |
+| decision_noise (%, project row) | at most 0.09 | 0.029 | 0.028 | 0.030 | met on the schematic |
+| decision_margin (x, project row) | at least 2 | 15.4 | 20.0 | 12.8 | met on the schematic |
 | stage1_gain_error (%, worst of 30 samples) | at most 0.4 | 0.261 | | | met on the schematic |
 | model_agreement, model_sndr | | | | | not built, pending |
 | logic_bench, logic_reset | at most 0 | 0 | | | met in Icarus |
@@ -64,7 +64,10 @@ off below the range, still held code 1 at the end of the falling ramp, and
 at fast_hot its calibration ran out of its 40-minute time-out on the busy
 machine. The next commit starts the lowest segment 16 LSB below the range and
 lengthens the time-outs, and it was not rerun, so the linearity rows have no
-figure from this cut yet.
+figure from this cut yet. The overload bench read code 85 at slow_cold with
+the input 0.2 V below the range, where it read 0 before the preset lines
+were driven (doc/design_notes.rst). The run ended with SIGNOFF FAIL for
+cmd_adc and SIGNOFF OPEN for cmd_stage_trim.
 
 The stage bench decides a 31 pA overdrive from either previous state with
 the preset acting. In own runs of the stage bench at the three corners
@@ -99,7 +102,7 @@ make test
 ```
 
 CI runs `.ci/run`, which calls `make setup` and `make test` and prints its
-wall and CPU minutes at the end. That run had not ended when this was written, more than 70 minutes after it began on 8 cores, so the 45-minute limit and the aim of 240 CPU-minutes are not met yet.
+wall and CPU minutes at the end. That run took 80 minutes on 8 cores and 566.0 CPU-minutes, against a limit of 45 minutes and an aim of 240 CPU-minutes, so neither is met yet. A whole-chain operating point costs 4 to 5 CPU-minutes and each calibration 12 to 28 (Table 2).
 
 Table 2 gives the CPU minutes of each command bench at each corner in that
 run, as each bench printed it (`python3 tools/cpu_table.py
@@ -108,7 +111,7 @@ build/signoff/cmd_adc`). Benches that print no figure show a dash.
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
 | dc_sweep | - | - | - |
-| decision_noise | - | - | - |
+| decision_noise | 5.9 | 5.6 | 6.2 |
 | follower_loop | - | - | - |
 | logic_bench | - |  |  |
 | logic_reset | - |  |  |
@@ -116,13 +119,12 @@ build/signoff/cmd_adc`). Benches that print no figure show a dash.
 | overload | - | - | - |
 | power |  |  |  |
 | powerup | 28.6 | 15.8 | 17.0 |
-| stage | - |  |  |
+| stage | - | - | - |
+| stage_mc | - |  |  |
 | startup | - | - | - |
-| step | 20.4 | 19.7 | - |
+| step | 20.4 | 19.7 | 41.5 |
 | trim_mc | - |  |  |
-| total printed | 109.8 | | |
-
-Benches still running when this was written have no figure yet.
+| total printed | 169.0 | | |
 
 Every bench that needs trims calibrates for itself. The supply ramps from 0,
 and the controller in d_cosim runs its whole search on the bias, the follower
