@@ -310,8 +310,10 @@ Table 2 lists each failure met in the benches and the simulator.
        itself the open item of the CI budget.
    * - Overload read code 85 at slow_cold 0.2 V below the range
      - In the CI run of commit ae46c25 the operating point below the range
-       settled with stages 2 to 8 in a wrong state, the same pattern that
-       began the first dc_sweep segment. The bench takes its codes from an
-       operating point, which gmin stepping can leave in a false state.
-     - Open. The codes are to be read at the end of a short transient from
-       that point, as the headroom is now read in dc_sweep.
+       put stages 2 to 8 in a wrong state. An own run that read the codes
+       after 200 us of transient from that point still read 85 and drew
+       only 0.33 uW, so the bias lines were not up there (signoff sim of
+       overload at slow_cold, schematic). The cause is not yet found; the
+       preset lines, driven low for the first time in this cut, load vmid
+       through every preset switch.
+     - Open.

@@ -48,7 +48,7 @@ row that is not met stands in signoff/pending with its figures.
 | power (uW, at 37 C and 1.8 V) | at most 14 | 3.13 | 3.14 | 3.16 | met on the schematic |
 | noise (mV) | at most 0.78 | 0.239 | 0.289 |  | met on the schematic |
 | follower_phase_margin (deg) | at least 45 | 74.8 | 74.4 | 75.5 | met on the schematic |
-| overload_codes (codes, project row) | at most 0 | 0 | 85 | 0 | missed, pending |
+| overload_codes (codes, project row) | at most 0 | 0 | 85 | 0 | missed in that run, open |
 | decision_noise (%, project row) | at most 0.09 | 0.029 | 0.028 | 0.030 | met on the schematic |
 | decision_margin (x, project row) | at least 2 | 15.4 | 20.0 | 12.8 | met on the schematic |
 | stage1_gain_error (%, worst of 30 samples) | at most 0.4 | 0.261 | | | met on the schematic |
