@@ -310,7 +310,9 @@ Table 2 lists each failure met in the benches and the simulator.
        itself the open item of the CI budget.
    * - Overload read code 85 at slow_cold 0.2 V below the range
      - In the CI run of commit ae46c25 the operating point below the range
-       put stages 2 to 8 in a wrong state. An own run that read the codes
+       put stages 2 to 8 in a wrong state and printed a supply power of
+       -1825 uW, a false solution like those that res_xhigh_po can give.
+       An own run that read the codes
        after 200 us of transient from that point still read 85 and drew
        only 0.33 uW, so the bias lines were not up there (signoff sim of
        overload at slow_cold, schematic). The cause is not yet found; the
