@@ -39,9 +39,9 @@ build/rtl/cmd_logic.vvp: $(RTL)
 
 test-images: $(RTL_IMAGES) $(GATE_IMAGES)
 
-build/rtl/tests/%.vvp: tests/rtl/%.sv $(RTL)
+build/rtl/tests/%.vvp: tests/rtl/%.sv tests/rtl/timed_comparator.svh $(RTL)
 	@mkdir -p $(@D)
-	$(IVERILOG) -o $@ $(RTL) $<
+	$(IVERILOG) -I tests/rtl -o $@ $(RTL) $<
 
 # Run every testbench, then fail if any one exited non-zero or did not end
 # with a clean summary line.
@@ -103,9 +103,9 @@ build/synth/cmd_logic.spice build/synth/cmd_logic_cells.spice build/synth/cmd_lo
 # ------------------------------------------------------------------------------
 
 # Rerun the testbenches of the top on the synthesised netlist
-build/synth/tests/%.vvp: tests/rtl/%.sv build/synth/cmd_logic.v
+build/synth/tests/%.vvp: tests/rtl/%.sv tests/rtl/timed_comparator.svh build/synth/cmd_logic.v
 	@mkdir -p $(@D)
-	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -o $@ \
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -I tests/rtl -o $@ \
 	    $(CELLS_VERILOG)/primitives.v $(CELLS_VERILOG)/sky130_fd_sc_hd.v build/synth/cmd_logic.v $<
 
 test-gates: $(GATE_IMAGES)

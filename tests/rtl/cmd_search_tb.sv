@@ -76,17 +76,7 @@ module cmd_search_tb;
     assign truth[3] = gain(trim2, half[2]) > threshold2;
     assign truth[4] = gain(trim3, half[3]) > threshold3;
 
-    always begin
-        #(PERIOD_NS / 8.0);
-        now = $realtime;
-        for (int n = 2; n <= 4; n++) begin
-            if (now >= released[n] + (HOLD_CYCLES - 0.5) * PERIOD_NS &&
-                now <  released[n] + (HOLD_CYCLES + 0.5) * PERIOD_NS && !preset[n])
-                decided[n] = truth[n];
-            else
-                decided[n] = ~truth[n];
-        end
-    end
+    `include "timed_comparator.svh"
 
     assign {b2, b3, b4} = {decided[2], decided[3], decided[4]};
 

@@ -83,17 +83,7 @@ module cmd_sequence_tb;
     assign truth[3] = gain(trim2, half[2]) > 10 * CODE2 + 6;
     assign truth[4] = gain(trim3, half[3]) > 10 * CODE3 + 4;
 
-    always begin
-        #(PERIOD_NS / 8.0);
-        now = $realtime;
-        for (int n = 2; n <= 4; n++) begin
-            if (now >= released[n] + (HOLD_CYCLES - 0.5) * PERIOD_NS &&
-                now <  released[n] + (HOLD_CYCLES + 0.5) * PERIOD_NS && !preset[n])
-                decided[n] = truth[n];
-            else
-                decided[n] = ~truth[n];
-        end
-    end
+    `include "timed_comparator.svh"
 
     logic [1:8] quiet = 8'b1011_0101;
 
