@@ -30,7 +30,7 @@ xmn_nbias_diode   nbias      nbias      vss   vss   sky130_fd_pr__nfet_01v8 w=1 
 xmn_casc_sink     vcasc      nbias      vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=16 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 12.5 nA
 xmp_casc_diode    vcasc      vcasc      vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.5  l=8  ad=0.15 as=0.15 pd=1.58  ps=1.58   $ Vsg about 1.05 V
 * limit level
-xmn_limit_sink    vlimit     nbias      vss   vss   sky130_fd_pr__nfet_01v8 w=1.03 l=16 ad=0.30 as=0.30 pd=2.64  ps=2.64   $ 12.9 nA, clamp about 1.05 R
+xmn_limit_sink    vlimit     nbias      vss   vss   sky130_fd_pr__nfet_01v8 w=1.16 l=16 ad=0.34 as=0.34 pd=2.90  ps=2.90   $ 14.5 nA, x clamps near 1.05 R
 xmp_limit_diode   vlimit     vlimit     vdd   vdd   sky130_fd_pr__pfet_01v8 w=2    l=2  ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 1/8 of each limiter
 
 * ------------------------------------------------------------------------------
@@ -47,7 +47,7 @@ xmn_gate_sink     gate_sink  nbias      vss   vss   sky130_fd_pr__nfet_01v8 w=1 
 xmn_gate_casc     gate       vcasc      gate_sink vss sky130_fd_pr__nfet_01v8 w=4   l=2  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ weak inversion
 * shunt limiter
 * 8 repeated units
-xmp_limit_main_1    limit_main vlimit     vdd   vdd   sky130_fd_pr__pfet_01v8 w=2    l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ saturates at 105 nA
+xmp_limit_main_1    limit_main vlimit     vdd   vdd   sky130_fd_pr__pfet_01v8 w=2    l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ saturates at 116 nA
 xmp_limit_main_2    limit_main vlimit     vdd   vdd   sky130_fd_pr__pfet_01v8 w=2    l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_limit_main_3    limit_main vlimit     vdd   vdd   sky130_fd_pr__pfet_01v8 w=2    l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_limit_main_4    limit_main vlimit     vdd   vdd   sky130_fd_pr__pfet_01v8 w=2    l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -61,6 +61,32 @@ xmp_shunt         drain_main gate       limit_main vdd sky130_fd_pr__pfet_01v8 w
 xmp_casc_main     follow     vcasc      drain_main vdd sky130_fd_pr__pfet_01v8_lvt w=4  l=1  ad=1.16 as=1.16 pd=8.58  ps=8.58   $ weak inversion
 * loop compensation
 xc_comp           gate       vdd        sky130_fd_pr__cap_mim_m3_1 w=30 l=30  $ 1.8 pF, dominant pole
+
+* ------------------------------------------------------------------------------
+* Gate clamp
+* ------------------------------------------------------------------------------
+
+* Hold the gate about 0.25 V above its level at x = 0 when the input falls
+* well below the range, so that recovery slews the gate over 0.25 V, not 1 V.
+* The lvt devices sit in n-wells of their own, tied to their sources.
+* clamp level replica
+* 2 repeated units
+xmp_clamp_replica_1 clamp_mid  clamp_mid  vdd   vdd   sky130_fd_pr__pfet_01v8 w=14   l=7    ad=4.06 as=4.06 pd=28.58 ps=28.58  $ 4x shunt, reads it at 3 nA
+xmp_clamp_replica_2 clamp_mid  clamp_mid  vdd   vdd   sky130_fd_pr__pfet_01v8 w=14   l=7    ad=4.06 as=4.06 pd=28.58 ps=28.58
+* clamp level shift
+* 8 repeated units
+xmp_clamp_shift_1   clamp_bias clamp_bias clamp_mid clamp_mid sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ 32x clamp device
+xmp_clamp_shift_2   clamp_bias clamp_bias clamp_mid clamp_mid sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_clamp_shift_3   clamp_bias clamp_bias clamp_mid clamp_mid sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_clamp_shift_4   clamp_bias clamp_bias clamp_mid clamp_mid sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_clamp_shift_5   clamp_bias clamp_bias clamp_mid clamp_mid sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_clamp_shift_6   clamp_bias clamp_bias clamp_mid clamp_mid sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_clamp_shift_7   clamp_bias clamp_bias clamp_mid clamp_mid sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_clamp_shift_8   clamp_bias clamp_bias clamp_mid clamp_mid sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* clamp level sink
+xmn_clamp_sink    clamp_bias nbias      vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=16 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 12.5 nA
+* clamp device, off in range
+xmp_clamp         vss        clamp_bias gate  gate  sky130_fd_pr__pfet_01v8_lvt w=1 l=16 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 0.4 nA at the clamp level
 
 * ------------------------------------------------------------------------------
 * Degeneration, 8 MOhm
@@ -85,6 +111,8 @@ xmp_limit_out_8     limit_out  vlimit     vdd   vdd   sky130_fd_pr__pfet_01v8 w=
 xmp_mirror_out    drain_out  gate       limit_out vdd sky130_fd_pr__pfet_01v8 w=14  l=14 ad=4.06 as=4.06 pd=28.58 ps=28.58  $ matches shunt device
 xmp_casc_out      xout       gate_out   drain_out vdd sky130_fd_pr__pfet_01v8_lvt w=4   l=1  ad=1.16 as=1.16 pd=8.58  ps=8.58
 xmp_casc_dump     vss        gate_dump  drain_out vdd sky130_fd_pr__pfet_01v8_lvt w=4   l=1  ad=1.16 as=1.16 pd=8.58  ps=8.58
+* standing shunt current, removed from the copy
+xmn_min_sink      drain_out  nbias      vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=16 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 12.5 nA, shunt never below this in range
 
 * cal inverter
 xmp_inv           cal_b      cal        vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
@@ -118,6 +146,6 @@ cw_drain_out      drain_out  vss        5f
 * Keep these node sets. The poly body resistance falls with its voltage, so
 * gmin stepping can land on a false point with kilovolts on the resistor,
 * and a series chain of pieces makes that far more likely.
-.nodeset v(follow)=0.4 v(gate)=0.9 v(fold)=1.3
+.nodeset v(follow)=0.5 v(gate)=0.9 v(fold)=1.3
 
 .ends cmd_input
