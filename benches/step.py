@@ -66,14 +66,14 @@ def main():
     error_rise = measure.settle_error(rise, final_high)
     error_fall = measure.settle_error(fall, final_low)
     times = columns[0]
-    codes = [measure.bits_to_code(measure.voltages_to_bits([columns[k][i] for k in range(1, 9)],
+    trace = [measure.bits_to_code(measure.voltages_to_bits([columns[k][i] for k in range(1, 9)],
                                                            corner.vdd))
              for i in range(len(times))]
     settle = {}
     for name, first, last, final in (("rise", RISE_AT, FALL_AT, final_high),
                                      ("fall", FALL_AT, STOP, final_low)):
         window = [i for i in range(len(times)) if first <= times[i] < last]
-        settle[name] = measure.settle_time([times[i] for i in window], [codes[i] for i in window],
+        settle[name] = measure.settle_time([times[i] for i in window], [trace[i] for i in window],
                                            final, 1.5, first) - first
 
     for stage in (1, 2, 3):

@@ -176,8 +176,13 @@ Table 1 lists each finding, its fix and the test or run that covers it.
    * - R17
      - moderate
      - The follower turns on about 450 us late after an underload.
-     - The overload bench prints the recovery time.
-     - Not built on the main line (signoff/pending, underload_recovery).
+     - The follower regulates 0.1 V below the range, a gate clamp holds
+       the loop near its cut-off further below, and the overload bench
+       prints the recovery time.
+     - The overload bench prints the time from 0.2 V below the range back
+       to within 1 LSB of code 8 at every corner, 114 us at slow_cold and
+       fast_hot in own runs (schematic). Held. The plan's aim of a
+       recovery within the step settling time (100 us) is not reached.
    * - R18
      - serious
      - The read node is an RC, and a plain preset switch kicks and leaks.
@@ -210,6 +215,7 @@ Table 1 lists each finding, its fix and the test or run that covers it.
      - The DNL figure was set by the bench's rate steps and the follower's
        late turn-on.
      - Gradual ramp rate, follower regulating below the range.
-     - dc_sweep at every corner with the inverse-distance rate. The
-       follower change is not on the main line, so the lowest codes still
-       carry its delay. Partly held.
+     - dc_sweep at every corner with the inverse-distance rate, and the
+       follower regulating 0.1 V below the range. An own dc_sweep run at
+       slow_cold gave DNL 0.28 LSB with no missing code (schematic). The
+       worst codes at each corner come from the CI run (README, Table 1).
