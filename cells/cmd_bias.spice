@@ -10,115 +10,143 @@
 * Eight paths of 13 segments of 0.7/18.5, twice the sink of the untrimmed
 * stages, so nsink gives R/16 to a trimmed-stage unit of 24 x 0.7/20
 * within 0.1 % at every corner. 1350 um2, 0.09 % (1 sigma) on every sink.
+* The gates sit on nsink and the drains on master_drain, which the level shift
+* below holds at nsink, so every path sees the drain bias of a diode.
 * eight paths, 12.5 nA each
-xmma1_01      iref      iref     ma1_1     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma1_02      ma1_1     iref     ma1_2     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma1_03      ma1_2     iref     ma1_3     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma1_04      ma1_3     iref     ma1_4     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma1_05      ma1_4     iref     ma1_5     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma1_06      ma1_5     iref     ma1_6     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma1_07      ma1_6     iref     ma1_7     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma1_08      ma1_7     iref     ma1_8     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma1_09      ma1_8     iref     ma1_9     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma1_10      ma1_9     iref     ma1_10    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma1_11      ma1_10    iref     ma1_11    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma1_12      ma1_11    iref     ma1_12    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma1_13      ma1_12    iref     vss       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma2_01      iref      iref     ma2_1     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma2_02      ma2_1     iref     ma2_2     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma2_03      ma2_2     iref     ma2_3     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma2_04      ma2_3     iref     ma2_4     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma2_05      ma2_4     iref     ma2_5     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma2_06      ma2_5     iref     ma2_6     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma2_07      ma2_6     iref     ma2_7     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma2_08      ma2_7     iref     ma2_8     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma2_09      ma2_8     iref     ma2_9     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma2_10      ma2_9     iref     ma2_10    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma2_11      ma2_10    iref     ma2_11    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma2_12      ma2_11    iref     ma2_12    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma2_13      ma2_12    iref     vss       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma3_01      iref      iref     ma3_1     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma3_02      ma3_1     iref     ma3_2     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma3_03      ma3_2     iref     ma3_3     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma3_04      ma3_3     iref     ma3_4     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma3_05      ma3_4     iref     ma3_5     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma3_06      ma3_5     iref     ma3_6     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma3_07      ma3_6     iref     ma3_7     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma3_08      ma3_7     iref     ma3_8     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma3_09      ma3_8     iref     ma3_9     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma3_10      ma3_9     iref     ma3_10    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma3_11      ma3_10    iref     ma3_11    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma3_12      ma3_11    iref     ma3_12    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma3_13      ma3_12    iref     vss       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma4_01      iref      iref     ma4_1     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma4_02      ma4_1     iref     ma4_2     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma4_03      ma4_2     iref     ma4_3     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma4_04      ma4_3     iref     ma4_4     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma4_05      ma4_4     iref     ma4_5     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma4_06      ma4_5     iref     ma4_6     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma4_07      ma4_6     iref     ma4_7     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma4_08      ma4_7     iref     ma4_8     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma4_09      ma4_8     iref     ma4_9     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma4_10      ma4_9     iref     ma4_10    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma4_11      ma4_10    iref     ma4_11    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma4_12      ma4_11    iref     ma4_12    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma4_13      ma4_12    iref     vss       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma5_01      iref      iref     ma5_1     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma5_02      ma5_1     iref     ma5_2     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma5_03      ma5_2     iref     ma5_3     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma5_04      ma5_3     iref     ma5_4     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma5_05      ma5_4     iref     ma5_5     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma5_06      ma5_5     iref     ma5_6     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma5_07      ma5_6     iref     ma5_7     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma5_08      ma5_7     iref     ma5_8     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma5_09      ma5_8     iref     ma5_9     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma5_10      ma5_9     iref     ma5_10    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma5_11      ma5_10    iref     ma5_11    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma5_12      ma5_11    iref     ma5_12    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma5_13      ma5_12    iref     vss       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma6_01      iref      iref     ma6_1     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma6_02      ma6_1     iref     ma6_2     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma6_03      ma6_2     iref     ma6_3     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma6_04      ma6_3     iref     ma6_4     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma6_05      ma6_4     iref     ma6_5     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma6_06      ma6_5     iref     ma6_6     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma6_07      ma6_6     iref     ma6_7     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma6_08      ma6_7     iref     ma6_8     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma6_09      ma6_8     iref     ma6_9     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma6_10      ma6_9     iref     ma6_10    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma6_11      ma6_10    iref     ma6_11    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma6_12      ma6_11    iref     ma6_12    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma6_13      ma6_12    iref     vss       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma7_01      iref      iref     ma7_1     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma7_02      ma7_1     iref     ma7_2     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma7_03      ma7_2     iref     ma7_3     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma7_04      ma7_3     iref     ma7_4     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma7_05      ma7_4     iref     ma7_5     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma7_06      ma7_5     iref     ma7_6     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma7_07      ma7_6     iref     ma7_7     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma7_08      ma7_7     iref     ma7_8     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma7_09      ma7_8     iref     ma7_9     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma7_10      ma7_9     iref     ma7_10    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma7_11      ma7_10    iref     ma7_11    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma7_12      ma7_11    iref     ma7_12    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma7_13      ma7_12    iref     vss       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma8_01      iref      iref     ma8_1     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma8_02      ma8_1     iref     ma8_2     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma8_03      ma8_2     iref     ma8_3     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma8_04      ma8_3     iref     ma8_4     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma8_05      ma8_4     iref     ma8_5     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma8_06      ma8_5     iref     ma8_6     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma8_07      ma8_6     iref     ma8_7     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma8_08      ma8_7     iref     ma8_8     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma8_09      ma8_8     iref     ma8_9     vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma8_10      ma8_9     iref     ma8_10    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma8_11      ma8_10    iref     ma8_11    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma8_12      ma8_11    iref     ma8_12    vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmma8_13      ma8_12    iref     vss       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-* Keep nsink a net of its own. The tie carries no DC current and, with the
-* gate load of the stages, filters the reference.
-* always-on tie
-xmtie         iref      vdd      nsink     vss   sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmma1_01      master_drain nsink        ma1_1        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma1_02      ma1_1        nsink        ma1_2        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma1_03      ma1_2        nsink        ma1_3        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma1_04      ma1_3        nsink        ma1_4        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma1_05      ma1_4        nsink        ma1_5        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma1_06      ma1_5        nsink        ma1_6        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma1_07      ma1_6        nsink        ma1_7        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma1_08      ma1_7        nsink        ma1_8        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma1_09      ma1_8        nsink        ma1_9        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma1_10      ma1_9        nsink        ma1_10       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma1_11      ma1_10       nsink        ma1_11       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma1_12      ma1_11       nsink        ma1_12       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma1_13      ma1_12       nsink        vss          vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma2_01      master_drain nsink        ma2_1        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma2_02      ma2_1        nsink        ma2_2        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma2_03      ma2_2        nsink        ma2_3        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma2_04      ma2_3        nsink        ma2_4        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma2_05      ma2_4        nsink        ma2_5        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma2_06      ma2_5        nsink        ma2_6        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma2_07      ma2_6        nsink        ma2_7        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma2_08      ma2_7        nsink        ma2_8        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma2_09      ma2_8        nsink        ma2_9        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma2_10      ma2_9        nsink        ma2_10       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma2_11      ma2_10       nsink        ma2_11       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma2_12      ma2_11       nsink        ma2_12       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma2_13      ma2_12       nsink        vss          vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma3_01      master_drain nsink        ma3_1        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma3_02      ma3_1        nsink        ma3_2        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma3_03      ma3_2        nsink        ma3_3        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma3_04      ma3_3        nsink        ma3_4        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma3_05      ma3_4        nsink        ma3_5        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma3_06      ma3_5        nsink        ma3_6        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma3_07      ma3_6        nsink        ma3_7        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma3_08      ma3_7        nsink        ma3_8        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma3_09      ma3_8        nsink        ma3_9        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma3_10      ma3_9        nsink        ma3_10       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma3_11      ma3_10       nsink        ma3_11       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma3_12      ma3_11       nsink        ma3_12       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma3_13      ma3_12       nsink        vss          vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma4_01      master_drain nsink        ma4_1        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma4_02      ma4_1        nsink        ma4_2        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma4_03      ma4_2        nsink        ma4_3        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma4_04      ma4_3        nsink        ma4_4        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma4_05      ma4_4        nsink        ma4_5        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma4_06      ma4_5        nsink        ma4_6        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma4_07      ma4_6        nsink        ma4_7        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma4_08      ma4_7        nsink        ma4_8        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma4_09      ma4_8        nsink        ma4_9        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma4_10      ma4_9        nsink        ma4_10       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma4_11      ma4_10       nsink        ma4_11       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma4_12      ma4_11       nsink        ma4_12       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma4_13      ma4_12       nsink        vss          vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma5_01      master_drain nsink        ma5_1        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma5_02      ma5_1        nsink        ma5_2        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma5_03      ma5_2        nsink        ma5_3        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma5_04      ma5_3        nsink        ma5_4        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma5_05      ma5_4        nsink        ma5_5        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma5_06      ma5_5        nsink        ma5_6        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma5_07      ma5_6        nsink        ma5_7        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma5_08      ma5_7        nsink        ma5_8        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma5_09      ma5_8        nsink        ma5_9        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma5_10      ma5_9        nsink        ma5_10       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma5_11      ma5_10       nsink        ma5_11       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma5_12      ma5_11       nsink        ma5_12       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma5_13      ma5_12       nsink        vss          vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma6_01      master_drain nsink        ma6_1        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma6_02      ma6_1        nsink        ma6_2        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma6_03      ma6_2        nsink        ma6_3        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma6_04      ma6_3        nsink        ma6_4        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma6_05      ma6_4        nsink        ma6_5        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma6_06      ma6_5        nsink        ma6_6        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma6_07      ma6_6        nsink        ma6_7        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma6_08      ma6_7        nsink        ma6_8        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma6_09      ma6_8        nsink        ma6_9        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma6_10      ma6_9        nsink        ma6_10       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma6_11      ma6_10       nsink        ma6_11       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma6_12      ma6_11       nsink        ma6_12       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma6_13      ma6_12       nsink        vss          vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma7_01      master_drain nsink        ma7_1        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma7_02      ma7_1        nsink        ma7_2        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma7_03      ma7_2        nsink        ma7_3        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma7_04      ma7_3        nsink        ma7_4        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma7_05      ma7_4        nsink        ma7_5        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma7_06      ma7_5        nsink        ma7_6        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma7_07      ma7_6        nsink        ma7_7        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma7_08      ma7_7        nsink        ma7_8        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma7_09      ma7_8        nsink        ma7_9        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma7_10      ma7_9        nsink        ma7_10       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma7_11      ma7_10       nsink        ma7_11       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma7_12      ma7_11       nsink        ma7_12       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma7_13      ma7_12       nsink        vss          vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma8_01      master_drain nsink        ma8_1        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma8_02      ma8_1        nsink        ma8_2        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma8_03      ma8_2        nsink        ma8_3        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma8_04      ma8_3        nsink        ma8_4        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma8_05      ma8_4        nsink        ma8_5        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma8_06      ma8_5        nsink        ma8_6        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma8_07      ma8_6        nsink        ma8_7        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma8_08      ma8_7        nsink        ma8_8        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma8_09      ma8_8        nsink        ma8_9        vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma8_10      ma8_9        nsink        ma8_10       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma8_11      ma8_10       nsink        ma8_11       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma8_12      ma8_11       nsink        ma8_12       vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmma8_13      ma8_12       nsink        vss          vss   sky130_fd_pr__nfet_01v8 w=0.7 l=18.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+
+* ------------------------------------------------------------------------------
+* Gate-line driver, nsink
+* ------------------------------------------------------------------------------
+* The diode-connected master charged the 170 pF of stacked sink gates with
+* about 1 uS, 1.5 ms of start-up. A source follower now drives nsink from
+* iref, and the integrating iref node closes the loop on the master
+* current, so nsink keeps its DC level and settles in under 100 us.
+* level shift, one unit at 100 nA
+xmshift       iref         iref         master_drain vss   sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* follower, two units at about 200 nA, Vgs matched to the shift
+xmdrive1      vdd          iref         nsink        vss   sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmdrive2      vdd          iref         nsink        vss   sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* follower load, about 200 nA at nsink
+xmload        nsink        nsink        vss          vss   sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* Compensate on iref with a series RC. The triode PMOS stack sets the
+* loop zero, and 80 um2 of gate gives about 0.7 pF.
+* zero resistor, ten segments in triode
+xmzero01      iref         vss          zero_1       vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmzero02      zero_1       vss          zero_2       vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmzero03      zero_2       vss          zero_3       vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmzero04      zero_3       vss          zero_4       vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmzero05      zero_4       vss          zero_5       vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmzero06      zero_5       vss          zero_6       vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmzero07      zero_6       vss          zero_7       vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmzero08      zero_7       vss          zero_8       vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmzero09      zero_8       vss          zero_9       vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmzero10      zero_9       vss          compensation vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* integrating capacitor, 80 um2 of gate
+xmcomp        vss          compensation vss          vss   sky130_fd_pr__nfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ------------------------------------------------------------------------------
 * Input follower bias, 100 nA
@@ -403,5 +431,29 @@ xmp_rep35     vbp       vbp      vmid      vmid  sky130_fd_pr__pfet_01v8 w=1 l=2
 xmp_rep36     vbp       vbp      vmid      vmid  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp_rep37     vbp       vbp      vmid      vmid  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmp_rep38     vbp       vbp      vmid      vmid  sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ------------------------------------------------------------------------------
+* Start-up help, vbn and vbp
+* ------------------------------------------------------------------------------
+* The replicas charge vbn and vbp at 296 pA, about 1 mV per us. Until release
+* rises, one pcomp unit feeds vbn and one half ninv unit pulls vbp, 6.25 nA
+* each, so the two lines wait about 110 mV beyond their levels and vmid
+* sees no net current. Both lines then fall back through their replica
+* diodes, the fast direction. Once release is high neither line sees current.
+* timer, 6.25 nA against about 3.4 nA into 0.8 pF
+xmp_ready     release      pcomp        vdd          vdd   sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_ready     release      ninv         vss          vss   sky130_fd_pr__nfet_01v8 w=0.55 l=8 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* accumulation capacitor, own n-well at vss
+xmc_ready     vss          release      vss          vss   sky130_fd_pr__pfet_01v8 w=9 l=10 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* Skew hold_line low, so it falls only when release is near vdd.
+* hold_line, release inverted, no current once settled
+xmp_hold      hold_line    release      vdd          vdd   sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_hold      hold_line    ninv         vss          vss   sky130_fd_pr__nfet_01v8 w=0.55 l=8 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* vbn feed, one pcomp unit
+xmp_vbnfeed   vbn_feed     pcomp        vdd          vdd   sky130_fd_pr__pfet_01v8 w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp_vbnswitch vbn          release      vbn_feed     vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=2 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* vbp pull, half an ninv unit
+xmn_vbpswitch vbp          hold_line    vbp_pull     vss   sky130_fd_pr__nfet_01v8 w=0.55 l=2 ad=0.16 as=0.16 pd=1.68 ps=1.68
+xmn_vbppull   vbp_pull     ninv         vss          vss   sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends cmd_bias

@@ -79,13 +79,23 @@ Table 1 lists each failure met in the circuits, its cause and its fix.
        replicas then charge vbn and vbp at only 296 pA, about 1 mV per us,
        so a faster nsink alone still leaves vbn near 0.74 V of 1.21 V at
        800 us (study deck of the bias bank at tt, schematic).
-     - Open. A 4x master fed from iref, with presets that hold vmid and vbn
-       at vdd and vbp at vss until pcomp is up, settled every line by about
-       700 us at slow_cold in one own run of a start-up deck (schematic),
-       with a few millivolts of step-to-step jitter left on vbp, vmid and
-       x. It was not run at tt or fast_hot, nor against the follower,
-       noise and overload rows, so it is kept off the main line and
-       startup stays in signoff/pending.
+     - A source follower from iref drives nsink, and the master's drains
+       sit on their own node one matched Vgs below iref, so the master
+       keeps the drain bias of a diode. A series RC on iref compensates
+       the loop. Until a current timer in cmd_bias rises, 6.25 nA feeds
+       vbn and 6.25 nA pulls vbp, and both lines then settle from the fast
+       side of their replica diodes. Settled bias lines move by less than
+       0.05 % at the three corners, and the supply current rises by about
+       230 nA. Own runs of the startup bench (schematic) settle every line
+       in 637 us at tt, 472 us at slow_cold and 838 us at fast_hot, with
+       vbn the slowest line at each corner. At tt the noise row (0.239 mV)
+       and the decision_noise row (0.029 %) read as before, and the
+       follower loop keeps 72.6 degrees (own runs, schematic). The loop on
+       iref is shown stable only by these transients, with one overshoot
+       of about 230 mV and an undershoot below 20 mV, and has no AC run.
+       The controller's wait stays at 24 cycles (0.73 ms), shorter than
+       the 838 us start-up at fast_hot. Resizing it to the slowest start-up
+       plus 25 % (35 cycles) is open.
    * - Decision time of 81 us to 108 us against about 45 us
      - The summing node holds 60 fF to 68 fF at the fold, and the quiescent
        current of the bypass pair cannot rise because the off-branch leakage
