@@ -152,10 +152,12 @@ Table 1 lists each finding, its fix and the test or run that covers it.
      - Start-up of 1.40 ms to 1.57 ms against 1 ms, and the wait began the
        searches on a moving bias.
      - A faster master with a wait of 24 cycles.
-     - startup at every corner. The 24-cycle wait is in cmd_ctrl, but the
-       faster bias is not on the main line (doc/design_notes.rst), so the
-       first trials still run while vbn and vbp settle. Not held; startup is
-       in signoff/pending.
+     - startup at every corner. A follower drives nsink and start-up help
+       feeds vbn and vbp. Own startup runs settle in 637 us at tt, 472 us
+       at slow_cold and 838 us at fast_hot (schematic), and the CI run
+       judges the row at each corner. The 24-cycle wait (0.73 ms) is still
+       shorter than the fast_hot start-up, so the first trials there run
+       while vbn settles. Partly held.
    * - R14
      - serious
      - Whole CI of 70 minutes on 8 cores.
