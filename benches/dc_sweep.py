@@ -16,8 +16,10 @@ stays nearly constant and changes gradually from code to code; a step in
 the ramp rate would put a step in lag onto one code.
 
 The sweep is split into two segments run side by side, each from its own
-operating point, a hold of 100 us before the ramps and a lead-in of a few
-LSB at both ends. After its
+operating point, a hold of 1 ms before the ramps and a lead-in of a few
+LSB at both ends. The hold is as long as the start-up row allows, because
+an operating point of the whole chain may be a false state from which the
+bias bank starts up as at power-up. After its
 ramps each segment moves to one of the headroom codes and holds there, and
 Vds - Vdsat of every transistor is printed from that settled state.
 
@@ -42,7 +44,7 @@ BOTTOM_LSB  = 16
 CUT_LSB     = 8
 STEP        = 5e-6
 HEADROOM_AT = (16, 240)
-START_HOLD  = 100e-6
+START_HOLD  = 1e-3
 TAIL_MOVE   = 200e-6
 TAIL_HOLD   = 200e-6
 
