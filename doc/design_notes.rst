@@ -349,6 +349,20 @@ Table 2 lists each failure met in the benches and the simulator.
        so the bench printed the first codes of its trace as trims (own step
        run at fast_hot, schematic). The settling figures were not affected.
      - The code trace has a name of its own.
+   * - DNL of 4.06 LSB at codes 1 and 2 at slow_cold
+     - In the CI run of commit accde5d the lowest segment of dc_sweep at
+       slow_cold started from a false operating point (code 85 at an input
+       below the range). The chain then settled like a power-up, the bias
+       bank's start-up help included, and code 1 flickered at x = 0 until
+       about 350 us, while the rising ramp had begun at 100 us. Transition 1
+       of the rising ramp was read 5 LSB below the range.
+     - Each segment holds its input for 1 ms before the ramps, the time
+       that the start-up row allows. An own rerun of that segment's deck
+       with the bias bank's nodes saved showed the false point with the
+       timer node at 0.16 V, vbn at 0.30 V and vbp at 0.27 V, and every
+       line settled by about 450 us (schematic). A node set on the timer
+       node of cmd_bias would guide the solver to the settled state, and is
+       not yet tried.
    * - Calibration at fast_hot ran out of its 40 minutes in the same run
      - With every core busy the calibration of the front chain took longer
        than the time-out that board.py gave it.
@@ -369,3 +383,34 @@ Table 2 lists each failure met in the benches and the simulator.
        0.2 V below the range, back to code 8 and then 0.2 V above the range.
        Own overload runs read codes 0 and 255 at slow_cold and fast_hot,
        with 3.2 uW and 3.6 uW below the range (schematic).
+
+3. Worst DNL codes
+==================
+
+Table 3 lists the six worst codes of dc_sweep at each corner in the CI run
+of commit b2425a7 (schematic), with the reading of each group. The readings
+come from where the codes lie, and no bench isolates them one by one.
+
+.. list-table:: Table 3. Worst DNL codes
+   :header-rows: 1
+   :widths: 16 34 50
+
+   * - Corner
+     - Codes (LSB)
+     - Reading
+   * - tt
+     - 128 +0.39, 31 +0.34, 241 -0.31, 250 +0.30, 127 +0.29, 96 +0.28
+     - Codes 127 and 128 sit at the stage-one fold, and 31 and 96 next to
+       the folds of stages 2 and 3, where the chain lags most and the two
+       ramps cancel the lag only to first order.
+   * - slow_cold
+     - 250 +0.34, 241 -0.28, 242 +0.22, 2 +0.18, 6 +0.18, 64 -0.17
+     - Codes 250 and 242 lie where the follower's limiter starts to
+       compress x near the top of the range. Codes 2 and 6 follow the
+       recharge of the output mirror's drain after the hold below the range.
+   * - fast_hot
+     - 241 -0.48, 240 +0.40, 31 +0.38, 128 +0.38, 63 +0.35, 250 +0.34
+     - Code 241 is worst at fast_hot and in the top three at the other
+       corners. Transitions 241 and 15 give stage two the same input, and
+       code 14 was the second worst in an earlier own run at fast_hot, so
+       the error lies in stages 2 onward rather than in the follower.

@@ -28,7 +28,7 @@ point for one cycle, then holds it four cycles before the read.
 
 Table 1 gives each row of the specification and the project's own rows with
 its figure at each corner. Every figure comes from the whole run of `.ci/run`
-on a fresh clone of commit ae46c25
+on a fresh clone of commit b2425a7
 (`signoff run signoff/cmd_adc.toml`, the comparator_threshold row from
 `signoff run signoff/cmd_stage_trim.toml`), on the schematic with estimated
 wire loads. No block is drawn or extracted yet, so the rows that the
@@ -37,37 +37,42 @@ row that is not met stands in signoff/pending with its figures.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| typ_missing_codes (codes) | at most 0 |  |  |  | bench failed in that run, see doc/design_notes.rst |
-| typ_dnl (LSB) | at most 0.9 |  |  |  | bench failed in that run, see doc/design_notes.rst |
-| missing_codes (codes) | at most 0 |  |  |  | bench failed in that run, see doc/design_notes.rst |
-| dnl (LSB) | at most 0.9 |  |  |  | bench failed in that run, see doc/design_notes.rst |
-| dnl_tight (LSB, stretch) | at most 0.5 |  |  |  | bench failed in that run, see doc/design_notes.rst |
+| typ_missing_codes (codes) | at most 0 | 0 |  |  | met on the schematic |
+| typ_dnl (LSB) | at most 0.9 | 0.389 |  |  | met on the schematic |
+| missing_codes (codes) | at most 0 | 0 | 0 | 0 | met on the schematic |
+| dnl (LSB) | at most 0.9 | 0.389 | 0.336 | 0.484 | met on the schematic |
+| dnl_tight (LSB, stretch) | at most 0.5 | 0.389 | 0.336 | 0.484 | met on the schematic |
 | ready (ms) | at most 6 | 5.230 | 5.229 | 5.230 | met on the schematic |
-| startup (us) | at most 1000 | 1571 | 1497 | 1400 | missed, pending |
-| step_settling (LSB) | at most 1 | 1 | 0 | 1 | met on the schematic |
-| power (uW, at 37 C and 1.8 V) | at most 14 | 3.13 | 3.14 | 3.16 | met on the schematic |
-| noise (mV) | at most 0.78 | 0.239 | 0.289 |  | met on the schematic |
-| follower_phase_margin (deg) | at least 45 | 74.8 | 74.4 | 75.5 | met on the schematic |
-| overload_codes (codes, project row) | at most 0 | 0 | 85 | 0 | missed in that run, open |
+| startup (us) | at most 1000 | 637 | 472 | 838 | met on the schematic |
+| step_settling (LSB) | at most 1 | 1 | 0 | 1 | met on the schematic, no margin at tt and fast_hot |
+| power (uW, at 37 C and 1.8 V) | at most 14 | 3.59 | 3.61 | 3.59 | met on the schematic |
+| noise (mV) | at most 0.78 | 0.239 | 0.290 |  | met on the schematic |
+| follower_phase_margin (deg) | at least 45 | 72.6 | 72.1 | 73.5 | met on the schematic |
+| overload_codes (codes, project row) | at most 0 | 0 | 0 | 0 | met on the schematic |
 | decision_noise (%, project row) | at most 0.09 | 0.029 | 0.028 | 0.030 | met on the schematic |
-| decision_margin (x, project row) | at least 2 | 15.4 | 20.0 | 12.8 | met on the schematic |
-| stage1_gain_error (%, worst of 30 samples) | at most 0.4 | 0.261 | | | met on the schematic |
+| decision_margin (x, project row) | at least 2 | 20.0 | 23.7 | 18.3 | met on the schematic |
+| stage1_gain_error (%, worst of 30 samples) | at most 0.4 | 0.365 | | | met on the schematic |
 | model_agreement, model_sndr | | | | | not built, pending |
 | logic_bench, logic_reset | at most 0 | 0 | | | met in Icarus |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built, pending |
-| threshold_mismatch (pA, 12 samples, project row) | at most 25 | | | | met in own stage_mc runs (13.4 pA worst) |
-| raw_gain_mismatch (%, 12 samples, project row) | at most 0.5 | | | | missed in own stage_mc runs (12.9 % worst), pending |
-| comparator_threshold (pA, cmd_stage_trim) | at most 25 | | | | layout pending |
+| threshold_mismatch (pA, 12 samples, project row) | at most 25 | 12.2 | | | met on the schematic |
+| raw_gain_mismatch (%, 12 samples, project row) | at most 0.5 | 14.5 | | | missed, pending |
+| comparator_threshold (pA, cmd_stage_trim) | at most 25 | | | | met on the schematic, layout pending |
 
-In that run dc_sweep stopped at tt and slow_cold, because the follower, cut
-off below the range, still held code 1 at the end of the falling ramp, and
-at fast_hot its calibration ran out of its 40-minute time-out on the busy
-machine. The next commit starts the lowest segment 16 LSB below the range and
-lengthens the time-outs, and it was not rerun, so the linearity rows have no
-figure from this cut yet. The overload bench read code 85 at slow_cold with
-the input 0.2 V below the range, where it read 0 before the preset lines
-were driven (doc/design_notes.rst). The run ended with SIGNOFF FAIL for
-cmd_adc and SIGNOFF OPEN for cmd_stage_trim.
+The run ended with SIGNOFF OPEN for cmd_adc and for cmd_stage_trim. Every
+failed item is on the pending list. The DC sweep's six worst codes are 128,
+31, 241, 250, 127 and 96 at tt, 250, 241, 242, 2, 6 and 64 at slow_cold,
+and 241, 240, 31, 128, 63 and 250 at fast_hot (doc/design_notes.rst).
+
+The overload bench holds codes 0 and 255 with the input 0.2 V beyond each
+end of the range. In the same run x clamped at 1.09 R to 1.10 R above the
+range, the supply power was 3.5 uW to 4.1 uW below the range and 9.7 uW at
+slow_cold, 13.2 uW at tt and 13.8 uW at fast_hot above it, and the code
+came back from 0.2 V below the range to within 1 LSB of code 8 in 113 us at
+tt, 113 us at slow_cold and 117 us at fast_hot. The follower keeps
+regulating for about 0.1 V below the range, and a gate clamp holds its loop
+near the cut-off further below, so the recovery is set by the gate slewing
+about 0.25 V.
 
 The stage bench decides a 31 pA overdrive from either previous state with
 the preset acting. In own runs of the stage bench at the three corners
@@ -83,10 +88,9 @@ small devices (doc/design_notes.rst). That row stands in signoff/pending.
 The DC sweep ramps at 20 us per LSB plus 128 us per LSB divided by the
 distance in LSB from each fold of stages 1 to 3, weighted by that stage's
 current, so the chain's lag in LSB changes gradually from code to code. It
-runs with the stored trims held static, in two segments side by side, and
-prints its six worst codes, the hysteresis between its ramps and Vds - Vdsat
-of every conducting transistor stack. The lowest codes still carry the
-follower's late turn-on from below the range (doc/design_notes.rst).
+runs with the stored trims held static, in two segments side by side, each
+held 1 ms at its start, and prints its six worst codes, the hysteresis
+between its ramps and Vds - Vdsat of every conducting transistor stack.
 
 ## 2. Use
 
@@ -102,29 +106,35 @@ make test
 ```
 
 CI runs `.ci/run`, which calls `make setup` and `make test` and prints its
-wall and CPU minutes at the end. That run took 80 minutes on 8 cores and 566.0 CPU-minutes, against a limit of 45 minutes and an aim of 240 CPU-minutes, so neither is met yet. A whole-chain operating point costs 4 to 5 CPU-minutes and each calibration 12 to 28 (Table 2).
+wall and CPU minutes at the end. The run of Table 1 took 41 minutes on 8
+cores and 315.2 CPU-minutes. The wall time meets the limit of 45 minutes.
+The CPU time misses the aim of 240 CPU-minutes, so a 2-core machine would
+need about 160 minutes. Each calibration costs 13 to 15 CPU-minutes and
+each DC sweep 31 to 34 (Table 2).
 
 Table 2 gives the CPU minutes of each command bench at each corner in that
 run, as each bench printed it (`python3 tools/cpu_table.py
-build/signoff/cmd_adc`). Benches that print no figure show a dash.
+build/signoff/cmd_adc`). Benches that print no figure show a dash. The power
+bench runs at 37 C and 1.8 V under each corner's process, in folders that
+the tool does not read, and printed 10.4, 10.5 and 11.1 CPU-minutes.
 
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| dc_sweep | - | - | - |
-| decision_noise | 5.9 | 5.6 | 6.2 |
+| dc_sweep | 30.8 | 34.3 | 33.2 |
+| decision_noise | 2.2 | 2.3 | 2.3 |
 | follower_loop | - | - | - |
 | logic_bench | - |  |  |
 | logic_reset | - |  |  |
-| noise | 4.1 | 4.2 |  |
-| overload | - | - | - |
+| noise | 0.9 | 1.3 |  |
+| overload | 4.0 | 3.5 | 3.8 |
 | power |  |  |  |
-| powerup | 28.6 | 15.8 | 17.0 |
+| powerup | 14.1 | 13.2 | 14.8 |
 | stage | - | - | - |
 | stage_mc | - |  |  |
 | startup | - | - | - |
-| step | 20.4 | 19.7 | 41.5 |
+| step | 10.1 | 9.2 | 11.8 |
 | trim_mc | - |  |  |
-| total printed | 169.0 | | |
+| total printed | 191.8 | | |
 
 Every bench that needs trims calibrates for itself. The supply ramps from 0,
 and the controller in d_cosim runs its whole search on the bias, the follower
