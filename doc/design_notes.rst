@@ -93,9 +93,8 @@ Table 1 lists each failure met in the circuits, its cause and its fix.
        follower loop keeps 72.6 degrees (own runs, schematic). The loop on
        iref is shown stable only by these transients, with one overshoot
        of about 230 mV and an undershoot below 20 mV, and has no AC run.
-       The controller's wait stays at 24 cycles (0.73 ms), shorter than
-       the 838 us start-up at fast_hot. Resizing it to the slowest start-up
-       plus 25 % (35 cycles) is open.
+       The controller's wait grows from 24 to 35 cycles (1.07 ms), the
+       slowest start-up plus 25 %, so ready comes 11 cycles later.
    * - Decision time of 81 us to 108 us against about 45 us
      - The summing node holds 60 fF to 68 fF at the fold, and the quiescent
        current of the bypass pair cannot rise because the off-branch leakage

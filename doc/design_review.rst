@@ -151,13 +151,12 @@ Table 1 lists each finding, its fix and the test or run that covers it.
      - serious
      - Start-up of 1.40 ms to 1.57 ms against 1 ms, and the wait began the
        searches on a moving bias.
-     - A faster master with a wait of 24 cycles.
+     - A faster master, and a wait of the slowest start-up plus 25 %.
      - startup at every corner. A follower drives nsink and start-up help
        feeds vbn and vbp. Own startup runs settle in 637 us at tt, 472 us
        at slow_cold and 838 us at fast_hot (schematic), and the CI run
-       judges the row at each corner. The 24-cycle wait (0.73 ms) is still
-       shorter than the fast_hot start-up, so the first trials there run
-       while vbn settles. Partly held.
+       judges the row at each corner. The wait is 35 cycles (1.07 ms),
+       838 us plus 25 %. Held on the schematic.
    * - R14
      - serious
      - Whole CI of 70 minutes on 8 cores.
@@ -215,7 +214,7 @@ Table 1 lists each finding, its fix and the test or run that covers it.
      - Timed model in a cocotb bench.
      - Not built. The Icarus tests assert the cycle pattern of every trial
        (one preset cycle on the read stage's line only, the hold, the read)
-       and ready at 165 cycles.
+       and ready at 176 cycles.
    * - R22
      - serious
      - The DNL figure was set by the bench's rate steps and the follower's

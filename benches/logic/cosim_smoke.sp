@@ -239,7 +239,7 @@ cw_code0    code0    0 5f
 set num_threads=1
 save vdd ready cal preset2 preset3 preset4 half1 half2 half3 trim1_5 trim1_4 trim1_3 trim1_2 trim1_1 trim1_0
 + trim2_5 trim2_4 trim2_3 trim2_2 trim2_1 trim2_0 trim3_5 trim3_4 trim3_3 trim3_2 trim3_1 trim3_0
-tran 1u 5.3m
+tran 1u 5.6m
 let last = length(time) - 1
 let threshold = v(vdd)[last] / 2
 meas tran ready_time when v(ready)=$&threshold rise=1
