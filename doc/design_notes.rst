@@ -387,7 +387,7 @@ Table 2 lists each failure met in the benches and the simulator.
 ==================
 
 Table 3 lists the six worst codes of dc_sweep at each corner in the CI run
-of commit b2425a7 (schematic), with the reading of each group. The readings
+of commit 7e202aa (schematic), with the reading of each group. The readings
 come from where the codes lie, and no bench isolates them one by one.
 
 .. list-table:: Table 3. Worst DNL codes

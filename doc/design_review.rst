@@ -162,8 +162,8 @@ Table 1 lists each finding, its fix and the test or run that covers it.
      - Whole CI of 70 minutes on 8 cores.
      - Calibration on the smallest circuit, then static trims with no clock.
      - .ci/run prints its wall and CPU minutes, and the README keeps each
-       bench's CPU minutes. The CI run of commit b2425a7 took 41 minutes
-       and 315.2 CPU-minutes on 8 cores. Held against 45 minutes, not held
+       bench's CPU minutes. The CI run of commit 7e202aa took 38 minutes
+       and 302.5 CPU-minutes on 8 cores. Held against 45 minutes, not held
        against the aim of 240 CPU-minutes.
    * - R15
      - moderate
@@ -198,7 +198,7 @@ Table 1 lists each finding, its fix and the test or run that covers it.
      - The budget did not explain the first cut's 0.75 LSB at tt.
      - Budget rebuilt, worst codes to be explained.
      - dc_sweep prints its six worst codes and the hysteresis at every
-       corner. In the CI run of commit b2425a7 the worst code reads
+       corner. In the CI run of commit 7e202aa the worst code reads
        0.39 LSB at tt, 0.34 LSB at slow_cold and 0.48 LSB at fast_hot, and
        doc/design_notes.rst (Table 3) gives the reading of each group.
        Held on the schematic.
@@ -223,5 +223,5 @@ Table 1 lists each finding, its fix and the test or run that covers it.
      - dc_sweep at every corner with the inverse-distance rate, and the
        follower regulating 0.1 V below the range. An own dc_sweep run at
        slow_cold gave DNL 0.28 LSB with no missing code (schematic). The CI
-       run of commit b2425a7 meets DNL 0.5 LSB at every corner, with the
+       run of commit 7e202aa meets DNL 0.5 LSB at every corner, with the
        worst codes in doc/design_notes.rst (Table 3). Held on the schematic.

@@ -28,7 +28,7 @@ point for one cycle, then holds it four cycles before the read.
 
 Table 1 gives each row of the specification and the project's own rows with
 its figure at each corner. Every figure comes from the whole run of `.ci/run`
-on a fresh clone of commit b2425a7
+on a fresh clone of commit 7e202aa
 (`signoff run signoff/cmd_adc.toml`, the comparator_threshold row from
 `signoff run signoff/cmd_stage_trim.toml`), on the schematic with estimated
 wire loads. No block is drawn or extracted yet, so the rows that the
@@ -42,10 +42,10 @@ row that is not met stands in signoff/pending with its figures.
 | missing_codes (codes) | at most 0 | 0 | 0 | 0 | met on the schematic |
 | dnl (LSB) | at most 0.9 | 0.389 | 0.336 | 0.484 | met on the schematic |
 | dnl_tight (LSB, stretch) | at most 0.5 | 0.389 | 0.336 | 0.484 | met on the schematic |
-| ready (ms) | at most 6 | 5.230 | 5.229 | 5.230 | met on the schematic |
+| ready (ms) | at most 6 | 5.565 | 5.565 | 5.566 | met on the schematic |
 | startup (us) | at most 1000 | 637 | 472 | 838 | met on the schematic |
 | step_settling (LSB) | at most 1 | 1 | 0 | 1 | met on the schematic, no margin at tt and fast_hot |
-| power (uW, at 37 C and 1.8 V) | at most 14 | 3.59 | 3.61 | 3.59 | met on the schematic |
+| power (uW, at 37 C and 1.8 V) | at most 14 | 3.59 | 3.60 | 3.59 | met on the schematic |
 | noise (mV) | at most 0.78 | 0.239 | 0.290 |  | met on the schematic |
 | follower_phase_margin (deg) | at least 45 | 72.6 | 72.1 | 73.5 | met on the schematic |
 | overload_codes (codes, project row) | at most 0 | 0 | 0 | 0 | met on the schematic |
@@ -106,35 +106,35 @@ make test
 ```
 
 CI runs `.ci/run`, which calls `make setup` and `make test` and prints its
-wall and CPU minutes at the end. The run of Table 1 took 41 minutes on 8
-cores and 315.2 CPU-minutes. The wall time meets the limit of 45 minutes.
+wall and CPU minutes at the end. The run of Table 1 took 38 minutes on 8
+cores and 302.5 CPU-minutes. The wall time meets the limit of 45 minutes.
 The CPU time misses the aim of 240 CPU-minutes, so a 2-core machine would
-need about 160 minutes. Each calibration costs 13 to 15 CPU-minutes and
-each DC sweep 31 to 34 (Table 2).
+need about 150 minutes. Each calibration costs 11 to 13 CPU-minutes and
+each DC sweep 26 to 31 (Table 2).
 
 Table 2 gives the CPU minutes of each command bench at each corner in that
 run, as each bench printed it (`python3 tools/cpu_table.py
 build/signoff/cmd_adc`). Benches that print no figure show a dash. The power
 bench runs at 37 C and 1.8 V under each corner's process, in folders that
-the tool does not read, and printed 10.4, 10.5 and 11.1 CPU-minutes.
+the tool does not read, and printed 12.0, 12.0 and 11.2 CPU-minutes.
 
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| dc_sweep | 30.8 | 34.3 | 33.2 |
-| decision_noise | 2.2 | 2.3 | 2.3 |
+| dc_sweep | 26.4 | 30.9 | 30.7 |
+| decision_noise | 2.5 | 2.8 | 2.5 |
 | follower_loop | - | - | - |
 | logic_bench | - |  |  |
 | logic_reset | - |  |  |
 | noise | 0.9 | 1.3 |  |
-| overload | 4.0 | 3.5 | 3.8 |
+| overload | 4.7 | 4.1 | 4.0 |
 | power |  |  |  |
-| powerup | 14.1 | 13.2 | 14.8 |
+| powerup | 12.4 | 11.4 | 13.0 |
 | stage | - | - | - |
 | stage_mc | - |  |  |
 | startup | - | - | - |
-| step | 10.1 | 9.2 | 11.8 |
+| step | 11.4 | 10.5 | 12.4 |
 | trim_mc | - |  |  |
-| total printed | 191.8 | | |
+| total printed | 181.9 | | |
 
 Every bench that needs trims calibrates for itself. The supply ramps from 0,
 and the controller in d_cosim runs its whole search on the bias, the follower
