@@ -30,7 +30,7 @@ xmn_nbias_diode   nbias      nbias      vss   vss   sky130_fd_pr__nfet_01v8 w=1 
 xmn_casc_sink     vcasc      nbias      vss   vss   sky130_fd_pr__nfet_01v8 w=1    l=16 ad=0.29 as=0.29 pd=2.58  ps=2.58   $ 12.5 nA
 xmp_casc_diode    vcasc      vcasc      vdd   vdd   sky130_fd_pr__pfet_01v8 w=0.5  l=8  ad=0.15 as=0.15 pd=1.58  ps=1.58   $ Vsg about 1.05 V
 * limit level
-xmn_limit_sink    vlimit     nbias      vss   vss   sky130_fd_pr__nfet_01v8 w=1.16 l=16 ad=0.34 as=0.34 pd=2.90  ps=2.90   $ 14.5 nA, x clamps near 1.05 R
+xmn_limit_sink    vlimit     nbias      vss   vss   sky130_fd_pr__nfet_01v8 w=1.16 l=16 ad=0.34 as=0.34 pd=2.90  ps=2.90   $ 14.5 nA, x clamps near 1.1 R
 xmp_limit_diode   vlimit     vlimit     vdd   vdd   sky130_fd_pr__pfet_01v8 w=2    l=2  ad=0.58 as=0.58 pd=4.58  ps=4.58   $ 1/8 of each limiter
 
 * ------------------------------------------------------------------------------
