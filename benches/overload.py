@@ -78,11 +78,6 @@ wrdata overload.dat {bits}
 # Main
 # ------------------------------------------------------------------------------
 
-def code_at(corner, columns, when):
-    voltages = [measure.value_at(columns[0], columns[k], when) for k in range(1, 9)]
-    return measure.bits_to_code(measure.voltages_to_bits(voltages, corner.vdd))
-
-
 def main():
     corner = board.Corner()
     low, high = dc_sweep.follower_range(corner)
@@ -94,9 +89,9 @@ def main():
     found = board.figures(log, ["below_supply_a", "above_supply_a", "below_x_a", "above_x_a"])
     columns = measure.read_table(os.path.join(corner.folder, "overload.dat"), 8)
 
-    code_below = code_at(corner, columns, RECOVER_AT - 1e-6)
-    code_final = code_at(corner, columns, ABOVE_AT - 1e-6)
-    code_above = code_at(corner, columns, STOP - 1e-6)
+    code_below = measure.code_at(columns, RECOVER_AT - 1e-6, corner.vdd)
+    code_final = measure.code_at(columns, ABOVE_AT - 1e-6, corner.vdd)
+    code_above = measure.code_at(columns, STOP - 1e-6, corner.vdd)
     times = columns[0]
     window = [i for i in range(len(times)) if RECOVER_AT <= times[i] < ABOVE_AT]
     trace = [measure.bits_to_code(measure.voltages_to_bits(

@@ -45,11 +45,6 @@ wrdata step.dat {bits}
 """
 
 
-def code_at(corner, columns, when):
-    voltages = [measure.value_at(columns[0], columns[k], when) for k in range(1, 9)]
-    return measure.bits_to_code(measure.voltages_to_bits(voltages, corner.vdd))
-
-
 def main():
     corner = board.Corner()
     codes, _ = board.calibrate(corner)
@@ -59,10 +54,10 @@ def main():
     board.run(corner, "step", deck(corner, codes, start, end), minutes=60)
     columns = measure.read_table(os.path.join(corner.folder, "step.dat"), 8)
 
-    rise = code_at(corner, columns, RISE_AT + EDGE + READ)
-    final_high = code_at(corner, columns, FALL_AT - 1e-6)
-    fall = code_at(corner, columns, FALL_AT + EDGE + READ)
-    final_low = code_at(corner, columns, STOP - 1e-6)
+    rise = measure.code_at(columns, RISE_AT + EDGE + READ, corner.vdd)
+    final_high = measure.code_at(columns, FALL_AT - 1e-6, corner.vdd)
+    fall = measure.code_at(columns, FALL_AT + EDGE + READ, corner.vdd)
+    final_low = measure.code_at(columns, STOP - 1e-6, corner.vdd)
     error_rise = measure.settle_error(rise, final_high)
     error_fall = measure.settle_error(fall, final_low)
     times = columns[0]

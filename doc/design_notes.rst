@@ -195,6 +195,20 @@ Table 1 lists each failure met in the circuits, its cause and its fix.
    * - Summing-node voltage moved 22 mV by the solver
      - The default gmin of 1e-12 S adds picoamperes at every junction.
      - Benches run with gmin = 1e-15.
+   * - Step settling at 1 LSB with no margin at tt and fast_hot
+     - Both ends of the step (codes 60 and 188) lie four codes from a fold
+       of stage 2, where y1 is 2.7 nA from R/2. Stage 2's PMOS diode then
+       carries 2.7 nA against about 1.8 pF of unit gates on pd (diode,
+       output, trim and half-LSB units), a time constant near 24 us. In the
+       CI run of commit 7e202aa at fast_hot, x settled within 0.03 LSB 45 us
+       after the rising step, but the code passed 190 at 58 us, read 189 at
+       100 us and reached its final 188 only at 121 us. The last two bits
+       followed stage 2's slow tail (own rerun of that deck with the stage
+       nodes saved, schematic).
+     - Open. A standing current in each stage's PMOS diode, taken off again
+       at the output, would keep the diode fast near every fold. It changes
+       the stage's offset and its drawn mirror row, so it waits for the
+       layout of cmd_stage_trim. The row holds at 1 LSB.
 
 2. Simulation and benches
 =========================
@@ -303,6 +317,18 @@ Table 2 lists each failure met in the benches and the simulator.
        (own run at tt, 12 gmin-stepping restarts in the first part of a
        640-point sweep, stopped after 15 CPU-minutes).
      - The quasi-static two-way ramp stays the DC sweep.
+   * - Whole CI at 302 CPU-minutes against the aim of 240
+     - Four calibrations a corner (dc_sweep, step, power, powerup) cost
+       about 10 CPU-minutes each. One calibration at tt took 411 s, of
+       which 305 s was device evaluation, over 13,182 time points and
+       63,097 Newton iterations of about 1,900 transistors (own run of the
+       calibration deck of the CI run of commit 7e202aa with rusage, on a
+       shared machine). ngspice cuts trtol from 7 to 1 when XSPICE devices
+       are present. Setting it back to 7 found the same trims (32, 32, 29)
+       and the same ready time in 377 s, only 8 % less.
+     - Open. trtol stays as ngspice sets it. The device count of the
+       calibration circuit is the remaining lever, and most of it is the
+       stacked sink units of stages 1 to 3 and the bias bank.
    * - Each ramp alone 1.6 LSB wrong at codes 124 and 131
      - The ramp rate jumped from 300 to 20 us per LSB at the edges of the
        slow window, and the chain's lag jumped with it onto one code.

@@ -263,3 +263,44 @@ def test_ramp_levels_refuse_empty_window():
         measure.ramp_levels([0.0, 1.0], [0.0, 1.0], [0, 1], 5.0, 6.0, False)
     with pytest.raises(ValueError):
         measure.ramp_levels([0.0, 1.0], [0.0], [0, 1], 0.0, 1.0, False)
+
+
+# ------------------------------------------------------------------------------
+# Code from comparator columns
+# ------------------------------------------------------------------------------
+
+def bit_columns(first, second, vdd=1.8):
+    """Time and b1 to b8: code first up to 1 us, code second after it."""
+    before = measure.ideal_bits((first + 0.5) * R / 256, R)
+    after = measure.ideal_bits((second + 0.5) * R / 256, R)
+    columns = [[0.0, 1e-6, 2e-6]]
+    for k in range(8):
+        columns.append([before[k] * vdd, after[k] * vdd, after[k] * vdd])
+    return columns
+
+
+def test_code_at_reads_known_codes_on_both_sides_of_a_step():
+    columns = bit_columns(60, 188)
+    assert measure.code_at(columns, 0.5e-6, 1.8) == 60
+    assert measure.code_at(columns, 1.5e-6, 1.8) == 188
+    reversed_columns = bit_columns(188, 60)
+    assert measure.code_at(reversed_columns, 0.5e-6, 1.8) == 188
+    assert measure.code_at(reversed_columns, 1.5e-6, 1.8) == 60
+
+
+def test_code_at_splits_at_half_the_supply():
+    columns = bit_columns(255, 255, vdd=1.8)
+    assert measure.code_at(columns, 0.5e-6, 1.8) == 255
+    # at twice the supply every high bit reads low
+    assert measure.code_at(columns, 0.5e-6, 3.6) != 255
+
+
+def test_code_at_refuses_missing_or_garbled_columns():
+    columns = bit_columns(60, 188)
+    with pytest.raises(ValueError):
+        measure.code_at(columns[:8], 0.5e-6, 1.8)
+    columns[3][0] = math.nan
+    with pytest.raises(ValueError):
+        measure.code_at(columns, 0.5e-6, 1.8)
+    with pytest.raises(ValueError):
+        measure.code_at(bit_columns(60, 188), 5e-6, 1.8)

@@ -174,6 +174,15 @@ def value_at(times, values, when):
     return chosen
 
 
+def code_at(columns, when, vdd):
+    """Output code at time when, from a table of time and the eight
+    comparator voltages b1 to b8."""
+    if len(columns) != BITS + 1:
+        raise ValueError("code_at needs time and eight comparator columns")
+    voltages = [value_at(columns[0], columns[k], when) for k in range(1, BITS + 1)]
+    return bits_to_code(voltages_to_bits(voltages, vdd))
+
+
 def settle_error(code_after, final_code):
     """Distance of a code from its final value, in LSB."""
     for code in (code_after, final_code):
