@@ -1,5 +1,5 @@
 # ==============================================================================
-# Makefile : logic build, Icarus tests and gate-level netlist
+# Makefile : logic build, tests, layout and sign-off
 # ==============================================================================
 
 SHELL       := /bin/bash
@@ -142,7 +142,27 @@ cosim-smoke: rtl
 	    END { exit !(found && ok) }' build/logic/cosim_smoke.log
 
 clean:
-	rm -rf build/rtl build/synth build/logic
+	rm -rf build/rtl build/synth build/logic build/gds
+
+# ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+# KLayout's own Python renders the picture
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+.PHONY: layout layout-png
+
+layout: build/gds/cmd_stage_trim.gds
+
+build/gds/cmd_stage_trim.gds: layout/cmd_stage_trim.py
+	@mkdir -p $(@D)
+	$(PYTHON) layout/cmd_stage_trim.py $@
+
+layout-png: doc/cmd_stage_trim_layout.png
+
+doc/cmd_stage_trim_layout.png: build/gds/cmd_stage_trim.gds tools/plot_layout.py
+	$(KLAYOUT_PYTHON) tools/plot_layout.py $< $@
 
 # ------------------------------------------------------------------------------
 # Set-up, tests and sign-off
@@ -169,7 +189,7 @@ pytest:
 # Run every configuration side by side, each into its own log, then print the
 # logs in turn and fail if any verdict failed. The small configurations fill
 # the cores that the long benches of cmd_adc leave idle near its end.
-signoff: setup rtl synth
+signoff: setup rtl synth layout
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \

@@ -317,18 +317,40 @@ def pwl(points):
     return "pwl(" + " ".join(f"{t:.9e} {v:.9e}" for t, v in points) + ")"
 
 
-def bypass_probes(dut):
+def device_name(netlist, cell, model, gate, ends):
+    """Instance name of the one device of cell with this model, gate, drain
+    and source. Look it up, because an extracted cell numbers its devices."""
+    with open(netlist) as handle:
+        text = handle.read()
+    match = re.search(r"^\.subckt " + cell + r" .*?^\.ends", text,
+                      re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if match is None:
+        raise BenchError(f"{cell} not found in {netlist}")
+    found = [fields[0].lower() for fields in map(str.split, match.group(0).splitlines())
+             if len(fields) > 5 and fields[5].lower() == model and fields[2] == gate
+             and {fields[1], fields[3]} == set(ends)]
+    if len(found) != 1:
+        raise BenchError(f"{cell}: {len(found)} devices {model} with gate {gate}")
+    return found[0]
+
+
+def probe(netlist, dut, model, gate, ends, value):
+    """Device probe inside one stage of the bench."""
+    instance, cell = {"trim": ("xtrim", "cmd_stage_trim"), "stage4": ("xstage4", "cmd_stage")}[dut]
+    model = "sky130_fd_pr__" + model
+    return f"@m.{instance}.{device_name(netlist, cell, model, gate, ends)}.m{model}[{value}]"
+
+
+def bypass_probes(netlist, dut):
     """Drain currents of the two bypass devices."""
-    instance = {"trim": "xtrim", "stage4": "xstage4"}[dut]
-    return (f"@m.{instance}.xmn_bypass.msky130_fd_pr__nfet_01v8[id]",
-            f"@m.{instance}.xmp_bypass.msky130_fd_pr__pfet_01v8[id]")
+    return (probe(netlist, dut, "nfet_01v8", "vbn", ("pd", "yin"), "id"),
+            probe(netlist, dut, "pfet_01v8", "vbp", ("nd", "yin"), "id"))
 
 
-def preset_probes(dut):
+def preset_probes(netlist, dut):
     """Output conductance of the two open preset switches."""
-    instance = {"trim": "xtrim", "stage4": "xstage4"}[dut]
-    return (f"@m.{instance}.xmn_preset.msky130_fd_pr__nfet_01v8[gds]",
-            f"@m.{instance}.xmp_preset.msky130_fd_pr__pfet_01v8[gds]")
+    return (probe(netlist, dut, "nfet_01v8", "preset", ("yin", "vmid"), "gds"),
+            probe(netlist, dut, "pfet_01v8", "presetb", ("yin", "vmid"), "gds"))
 
 
 def circuit(header, netlist, buffer_path, sources, presets, extra=""):
@@ -396,7 +418,7 @@ def ramp_deck(header, netlist, buffer_path, table):
                    {dut: "0" for dut in DUTS})
     vectors = []
     for dut in DUTS:
-        vectors += [f"v(yin_{dut})", f"v(b_{dut})", *bypass_probes(dut)]
+        vectors += [f"v(yin_{dut})", f"v(b_{dut})", *bypass_probes(netlist, dut)]
     saved = " ".join(vectors + [f"i(vmeter_{dut})" for dut in DUTS])
     measures = []
     for dut in DUTS:
@@ -458,7 +480,7 @@ def trial_deck(header, netlist, buffer_path, thresholds, vdd, table):
                   f"let z_high_im_{dut} = imag(z_{dut}[{AC_HIGH_INDEX}])"]
         for part in ("low_re", "low_im", "high_re", "high_im"):
             lines.append(f'echo "z_{part}_{dut} = $&z_{part}_{dut}"')
-        switch_n, switch_p = preset_probes(dut)
+        switch_n, switch_p = preset_probes(netlist, dut)
         lines += [f"let preset_off_{dut} = {switch_n} + {switch_p}",
                   f'echo "preset_off_{dut} = $&preset_off_{dut}"']
     vectors = " ".join(f"v(yin_{dut}) v(b_{dut})" for dut in DUTS)

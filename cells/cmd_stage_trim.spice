@@ -333,14 +333,4 @@ xmp_presetd yin    preset  yin    vdd  sky130_fd_pr__pfet_01v8 w=0.56 l=0.5 ad=0
 * local complement, minimum inverter
 xmi_presetp presetb preset vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmi_presetn presetb preset vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* ------------------------------------------------------------------------------
-* Estimated wire loads
-* ------------------------------------------------------------------------------
-* estimated wire load, 20 fF, bypass n-well, 6 fF, preset wiring, 2 fF
-cw_yin      yin    vss    28f
-* estimated wire load
-cw_b        b      vss    5f
-* estimated wire load
-cw_co       co     vss    2f
 .ends cmd_stage_trim

@@ -209,6 +209,25 @@ Table 1 lists each failure met in the circuits, its cause and its fix.
        at the output, would keep the diode fast near every fold. It changes
        the stage's offset and its drawn mirror row, so it waits for the
        layout of cmd_stage_trim. The row holds at 1 LSB.
+   * - Untrimmed gain errors of stages 4 to 7 up to 14.5 % against 0.5 %
+     - Over the 48 stage gains of the CI run of commit 7e202aa (stage_mc,
+       12 samples at tt, schematic), the upper branch spreads by 6.0 %
+       (1 sigma, -8.9 % to +14.5 %) and the lower branch by 1.4 %. The
+       upper branch inverts the excess through an NMOS diode and copy of
+       w = 1, l = 4 each, in weak inversion, where the current error is
+       about 27 per volt times the threshold difference. 3.4 mV um over
+       4 um2 gives 2.4 mV between the pair, so 6 %. The lower branch is
+       the 2:1 PMOS mirror of 150 and 75 um2, 1.4 %. Reaching 0.2 % (1
+       sigma) in weak inversion would need about 3,600 um2 a device. In
+       strong inversion about 150 um2 would do, but the diode then sits
+       0.3 V higher, which the PMOS bypass device cannot take from yin at
+       slow_cold. The same NMOS pair sits in stages 1 to 3, whose upper
+       branch no search trims, so the plan's 0.1 % upper-branch asymmetry
+       of stage 3 is not met either (analysis only, not simulated).
+     - Open. Sizing alone does not reach the row within the supply, so the
+       upper branch needs a calibration of its own or an inverting mirror
+       of another kind. DNL under mismatch is not run, and the nominal
+       corners carry no mismatch.
 
 2. Simulation and benches
 =========================

@@ -203,3 +203,48 @@ def test_mismatch_post_reads_its_ramp(tmp_path):
         assert found[direction]["fold"] == pytest.approx(fold, abs=0.1e-12)
         assert (found[direction]["threshold"] - found[direction]["fold"]
                 == pytest.approx(threshold - fold, abs=1.1e-12))
+
+
+# ------------------------------------------------------------------------------
+# Device lookup in a schematic or extracted netlist
+# ------------------------------------------------------------------------------
+
+NETLIST = """* two cells
+.subckt cmd_stage_trim vdd vss yin pd nd vbn vbp vmid preset presetb
+XM1 pd vbn yin vss sky130_fd_pr__nfet_01v8 w=1 l=2
+XM2 nd vbp yin yin sky130_fd_pr__pfet_01v8 w=1 l=2
+XM3 yin preset vmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=1
+XM4 yin presetb yin vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5
+C1 yin vss 10f
+.ends
+.subckt cmd_stage vdd vss yin pd vbn
+xmn_bypass yin vbn pd vss sky130_fd_pr__nfet_01v8 w=1 l=2
+xmn_other  yin vbn pd vss sky130_fd_pr__nfet_01v8 w=1 l=2
+.ends
+"""
+
+
+def test_device_name_finds_each_device_by_its_nets(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    name = stage.device_name(str(path), "cmd_stage_trim", "sky130_fd_pr__nfet_01v8", "vbn", ("pd", "yin"))
+    assert name == "xm1"
+    # drain and source in either order
+    name = stage.device_name(str(path), "cmd_stage_trim", "sky130_fd_pr__nfet_01v8", "preset", ("vmid", "yin"))
+    assert name == "xm3"
+    name = stage.device_name(str(path), "cmd_stage_trim", "sky130_fd_pr__pfet_01v8", "vbp", ("nd", "yin"))
+    assert name == "xm2"
+
+
+def test_device_name_refuses_a_missing_or_doubled_device(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(NETLIST)
+    with pytest.raises(stage.BenchError):
+        stage.device_name(str(path), "cmd_stage_trim", "sky130_fd_pr__pfet_01v8", "vbn", ("pd", "yin"))
+    with pytest.raises(stage.BenchError):
+        stage.device_name(str(path), "cmd_stage", "sky130_fd_pr__nfet_01v8", "vbn", ("pd", "yin"))
+    with pytest.raises(stage.BenchError):
+        stage.device_name(str(path), "cmd_stage_last", "sky130_fd_pr__nfet_01v8", "vbn", ("pd", "yin"))
+    with pytest.raises(OSError):
+        stage.device_name(str(tmp_path / "missing.spice"), "cmd_stage", "sky130_fd_pr__nfet_01v8",
+                          "vbn", ("pd", "yin"))
