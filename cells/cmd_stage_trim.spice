@@ -46,30 +46,31 @@ xms24 s23    nsink vss    vss sky130_fd_pr__nfet_01v8 w=0.7 l=20 ad=0.203 as=0.2
 * (u4,u5) and (u6,u7) share the array centroid and any even count steered
 * from u0 upwards is centred.
 * u(k) high moves unit k from yin to vdd, so its current never stops.
+* Each switch pair shares its drawn sd node, half of it on each side.
 xunit0      sd0    nsink  vss    cmd_stage_trim_sink_unit
-xmsum0      sd0    uk0    yin    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdump0     vdd    u0     sd0    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsum0      sd0    uk0    yin    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.08 as=0.12 pd=0.81 ps=1.42
+xmdump0     vdd    u0     sd0    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.08 pd=1.42 ps=0.81
 xunit1      sd1    nsink  vss    cmd_stage_trim_sink_unit
-xmsum1      sd1    uk1    yin    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdump1     vdd    u1     sd1    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsum1      sd1    uk1    yin    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.08 as=0.12 pd=0.81 ps=1.42
+xmdump1     vdd    u1     sd1    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.08 pd=1.42 ps=0.81
 xunit2      sd2    nsink  vss    cmd_stage_trim_sink_unit
-xmsum2      sd2    uk2    yin    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdump2     vdd    u2     sd2    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsum2      sd2    uk2    yin    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.08 as=0.12 pd=0.81 ps=1.42
+xmdump2     vdd    u2     sd2    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.08 pd=1.42 ps=0.81
 xunit3      sd3    nsink  vss    cmd_stage_trim_sink_unit
-xmsum3      sd3    uk3    yin    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdump3     vdd    u3     sd3    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsum3      sd3    uk3    yin    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.08 as=0.12 pd=0.81 ps=1.42
+xmdump3     vdd    u3     sd3    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.08 pd=1.42 ps=0.81
 xunit4      sd4    nsink  vss    cmd_stage_trim_sink_unit
-xmsum4      sd4    uk4    yin    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdump4     vdd    u4     sd4    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsum4      sd4    uk4    yin    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.08 as=0.12 pd=0.81 ps=1.42
+xmdump4     vdd    u4     sd4    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.08 pd=1.42 ps=0.81
 xunit5      sd5    nsink  vss    cmd_stage_trim_sink_unit
-xmsum5      sd5    uk5    yin    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdump5     vdd    u5     sd5    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsum5      sd5    uk5    yin    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.08 as=0.12 pd=0.81 ps=1.42
+xmdump5     vdd    u5     sd5    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.08 pd=1.42 ps=0.81
 xunit6      sd6    nsink  vss    cmd_stage_trim_sink_unit
-xmsum6      sd6    uk6    yin    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdump6     vdd    u6     sd6    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsum6      sd6    uk6    yin    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.08 as=0.12 pd=0.81 ps=1.42
+xmdump6     vdd    u6     sd6    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.08 pd=1.42 ps=0.81
 xunit7      sd7    nsink  vss    cmd_stage_trim_sink_unit
-xmsum7      sd7    uk7    yin    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-xmdump7     vdd    u7     sd7    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmsum7      sd7    uk7    yin    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.08 as=0.12 pd=0.81 ps=1.42
+xmdump7     vdd    u7     sd7    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.08 pd=1.42 ps=0.81
 * steering inverters
 xmukp0      uk0    u0     vdd    vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xmukn0      uk0    u0     vss    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -321,11 +322,11 @@ xmn_limit   bn     ninv   vss    vss  sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as
 * keep short-channel leakage off yin. Open, each switch's gate sits about
 * 0.9 V beyond its source, so it adds no conductance.
 * switch, moderate inversion with its source at vmid (gm/ID about 13 at tt)
-xmn_preset  yin    preset  vmid   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xmn_preset  yin    preset  vmid   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.08 as=0.12 pd=0.81 ps=1.42
 * switch, regular Vt: weak inversion at vmid, so little channel charge
 xmp_preset  yin    presetb vmid   vdd  sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* dummy of the NMOS switch, half its length
-xmn_presetd yin    presetb yin    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* dummy of the NMOS switch, half its length, inner yin node shared with it
+xmn_presetd yin    presetb yin    vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.08 as=0.12 pd=0.81 ps=1.42
 * Widen the PMOS dummy to 0.56, because at equal widths the NMOS side left
 * a positive kick at all three corners, and the extra overlap cancels it.
 * dummy of the PMOS switch, half its length

@@ -458,3 +458,66 @@ come from where the codes lie, and no bench isolates them one by one.
        corners. Transitions 241 and 15 give stage two the same input, and
        code 14 was the second worst in an earlier own run at fast_hot, so
        the error lies in stages 2 onward rather than in the follower.
+
+4. Layout of cmd_stage_trim
+===========================
+
+Table 4 lists each failure met in drawing cmd_stage_trim, its cause and its
+fix. Figures come from own runs of `signoff extract` and of the stage bench
+at tt on the extracted cell.
+
+.. list-table:: Table 4. Layout failures
+   :header-rows: 1
+   :widths: 22 39 39
+
+   * - Failure
+     - Cause
+     - Fix
+   * - Stage bench failed on the extracted cell with no such vector
+     - The bench probed the bypass and preset devices by their schematic
+       names, and extraction numbers its devices.
+     - The bench finds each device by model, gate, drain and source, in the
+       schematic and in the extracted netlist alike.
+   * - Summing node at 105 fF
+     - Magic counted the n-tap ring around the bypass PMOS, whose well is on
+       yin, as yin diffusion (8.9 um2, 53 um of perimeter).
+     - One n-tap in that well instead of a ring.
+   * - Preset release kick of 4.5 mV
+     - The preset wire ran nearest the summing row and coupled 0.30 fF to
+       yin, against 0.08 fF from presetb.
+     - Static bias wires run nearest the row. The kick fell to 0.05 mV.
+   * - Kick back at 1.05 mV
+     - The presetb and vbn wires ran side by side over 5.3 fF.
+     - Supply wires run between the bias wires and the preset and steering
+       wires.
+   * - Decision time of 26 us
+     - co carried 34 fF to 60 fF, because the comparator was spread over
+       three rows, and b coupled 7 fF to co.
+     - The whole comparator sits in the summing row, with the inverter's
+       input and output apart. co fell to 10 fF and the decision to 9.2 us
+       against 6.1 us on the schematic.
+   * - Summing node at 77.8 fF at tt and up to 102 fF at slow_cold
+     - With no unit steered, the eight steering switches are closed and
+       every sink drain sd0 to sd7 sits on yin. Their tracks ran from the
+       sink array to switches about 80 um away, 38 fF of wiring.
+     - Each unit's steering and dump switches sit on one island beside its
+       own sink strip, and only yin climbs to the summing row. The bench
+       reads 64 fF to 66 fF at the three corners.
+   * - Dummy preset switches counted twice
+     - Magic gives a device with both ends on yin a second terminal that
+       holds the whole node's diffusion of its type, about 3.6 fF extra.
+     - Not mended. The NMOS switch and its dummy share one diffusion, which
+       makes the counted area smaller.
+   * - node_c_ff read more than the plain load
+     - The bench reads the node at 10 kHz, where a few aF from b to yin are
+       amplified by the comparator about 1,000 times.
+     - Read with co held at AC ground, the plain load fell from 101 fF to
+       61 fF. The bench figure includes the comparator's share and stays
+       the one judged.
+   * - co coupled to yin on the first track
+     - yin to co rose from 82 aF to 141 aF.
+     - vmid runs on the first track as a shield, co on the next.
+   * - Preset release kick grew to 0.2 mV at slow_cold and fast_hot
+     - The redrawn preset and presetb wires couple equally to yin, so the
+       dummies' leftover charge no longer meets an opposite wiring term.
+     - Not mended. The kick stays a fifth of the 1 mV budget.

@@ -9,7 +9,9 @@ Devices sit in rows of diffusion islands inside guard rings. Gates leave each
 island upwards and diffusion nodes downwards, unless marked otherwise, each on
 a first-metal stripe to its net's second-metal track in the channel above or
 below the row. A net
-found in more than one channel climbs a third-metal trunk left of the rows."""
+found in more than one channel climbs a third-metal trunk left of the rows.
+The steering switches sit beside the sink array, each at its unit's drain,
+so that only yin, on one first-metal rail, climbs to the summing row."""
 
 import sys
 
@@ -59,6 +61,7 @@ ISLAND_GAP    = 0.6
 RING          = 0.41   # tap width of a guard ring
 RING_CLEAR    = 0.8
 GROUP_GAP     = 2.0    # ring to ring, keeps n-wells 1.27 apart
+TAP_GAP       = 0.3    # lone well tap to diffusion, implants apart
 IMPLANT_OVER  = 0.125
 WELL_OVER     = 0.18
 LVT_OVER      = 0.18
@@ -196,7 +199,7 @@ def group(kind, islands, tie_net, guard=True):
         outer = [rx0 - RING, ry0 - RING, rx1 + RING, ry1 + RING]
     else:
         # One tap only, since a ring's junction area would load the tied net
-        tx, ty = dx0 - 2 * ISLAND_GAP - RING / 2, (dy0 + dy1) / 2
+        tx, ty = dx0 - TAP_GAP - RING / 2, (dy0 + dy1) / 2
         shapes += [square(TAP, tx, ty, RING), square(LI, tx, ty, RING), square(LICON, tx, ty, CONTACT),
                    square(NSDM if kind == "p" else PSDM, tx, ty, RING + 2 * IMPLANT_OVER)]
         ties = [(tx, ty)]
@@ -214,6 +217,22 @@ def group(kind, islands, tie_net, guard=True):
 # Wiring
 # ------------------------------------------------------------------------------
 
+GAP = ""   # an empty track in a channel order
+
+
+def track_slots(nets, order):
+    """Nets in order, then the rest by name; a GAP in order stays empty
+    when nets lie on both sides of it."""
+    slots = []
+    for net in order:
+        if net in nets or (net == GAP and slots and slots[-1] != GAP):
+            slots.append(net)
+    slots += sorted(set(nets) - set(order))
+    while slots and slots[-1] == GAP:
+        slots.pop()
+    return slots
+
+
 class Wiring:
     """Channels of met2 tracks joined by met3 trunks."""
 
@@ -224,9 +243,10 @@ class Wiring:
 
     def channel(self, pins, edge, direction, order=()):
         """Tracks beyond edge (below for 'down'), one per net; returns the far edge."""
-        nets = sorted({p[0] for p in pins}, key=lambda n: (n not in order, order.index(n) if n in order else 0, n))
+        slots = track_slots({p[0] for p in pins}, order)
+        nets = [net for net in slots if net != GAP]
         sign = -1 if direction == "down" else 1
-        track_y = {net: snap(edge + sign * (0.6 + k * TRACK_PITCH)) for k, net in enumerate(nets)}
+        track_y = {net: snap(edge + sign * (0.6 + slots.index(net) * TRACK_PITCH)) for net in nets}
         stripes = []
         for net, x, y, _ in pins:
             ty = track_y[net]
@@ -245,7 +265,7 @@ class Wiring:
             self.shapes.append(box(MET2, min(xs) - 0.2, ty - STRIPE / 2, max(xs) + 0.2, ty + STRIPE / 2))
             self.segments.setdefault(net, []).append((ty, min(xs) - 0.2))
             self.labels.setdefault(net, (MET2, min(xs), ty))
-        return edge + sign * (0.6 + len(nets) * TRACK_PITCH)
+        return edge + sign * (0.6 + len(slots) * TRACK_PITCH)
 
     def trunks(self, x_start, first=()):
         """Met3 trunk for every net on more than one segment, nets in first
@@ -268,17 +288,43 @@ class Wiring:
 # Sink array
 # ------------------------------------------------------------------------------
 
-SINK_WIDTH   = 0.7
-SINK_LENGTH  = 20
-SINK_GATES   = 24
-SINK_GAP     = 0.5
-SINK_PITCH   = 2.2
-SINK_ORDER   = (None, 0, 2, 4, 6, 7, 5, 3, 1, None)   # None is a dummy unit
+SINK_WIDTH    = 0.7
+SINK_LENGTH   = 20
+SINK_GATES    = 24
+SINK_GAP      = 0.5
+SINK_PITCH    = 2.2
+SINK_ORDER    = (None, 0, 2, 4, 6, 7, 5, 3, 1, None)   # None is a dummy unit
+SWITCH_WIDTH  = 0.42
+SWITCH_LENGTH = 0.5
+SWITCH_GAP    = 0.6                                    # switch island to sink strip
+SWITCH_SPAN   = 2 * (DIFF_END + CONTACT + GATE_SPACE + SWITCH_LENGTH) + CONTACT + 2 * GATE_SPACE + SWITCH_GAP
+SWITCH_NODES  = {"vdd": DIFF_END + CONTACT / 2 - SWITCH_SPAN,   # rail x, left of the array
+                 "yin": -SWITCH_GAP - DIFF_END - CONTACT / 2}
+
+
+def switch_pair(wiring, unit, node_x, y):
+    """xmdump and xmsum of one unit on an island left of its sink strip,
+    centred on the strip. The shared sd node joins the strip's drain on
+    met2; the gates reach their trunks on met2 segments."""
+    items = ["vdd", (f"u{unit}", SWITCH_LENGTH, "up"), f"sd{unit}", (f"uk{unit}", SWITCH_LENGTH, "down"), "yin"]
+    shapes, pins, _ = island(SWITCH_WIDTH, items)
+    dx, dy = -SWITCH_SPAN, y + (SINK_WIDTH - SWITCH_WIDTH) / 2
+    shapes = shift(shapes, dx, dy)
+    for net, px, py, side in pins:
+        px, py = snap(px + dx), snap(py + dy)
+        if net.startswith("sd"):
+            shapes += [box(MET1, px - 0.15, py - 0.2, px + 0.15, py + 0.2), square(VIA1, px, py, 0.15),
+                       box(MET2, px - 0.2, py - STRIPE / 2, node_x + 0.2, py + STRIPE / 2)]
+        elif net.startswith("u"):
+            shapes += [box(MET1, px - 0.15, py - 0.2, px + 0.15, py + 0.2), square(VIA1, px, py, 0.15)]
+            wiring.segments.setdefault(net, []).append((py, px - 0.1))
+    return shapes
 
 
 def sink_array(wiring):
-    """Ten strips of 24 gates, dummies on vss at both ends. Returns shapes
-    and the top edge; the strips' left nodes join their sd nets."""
+    """Ten strips of 24 gates, dummies on vss at both ends, and left of each
+    unit its steering switches. Returns shapes, the top edge and the x of
+    the yin rail, which build() carries up to the yin track."""
     shapes = []
     gate_x = [DIFF_END + CONTACT + GATE_SPACE + k * (SINK_LENGTH + SINK_GAP) for k in range(SINK_GATES)]
     right  = gate_x[-1] + SINK_LENGTH + GATE_SPACE + CONTACT / 2
@@ -303,9 +349,8 @@ def sink_array(wiring):
         else:
             nx, ny = node_x[0], y + SINK_WIDTH / 2
             shapes += diffusion_contacts(nx, y, SINK_WIDTH)
-            shapes += [box(MET1, nx - 0.15, ny - 0.2, nx + 0.15, ny + 0.2), square(VIA1, nx, ny, 0.15),
-                       box(MET2, nx - 0.3, ny - STRIPE / 2, nx + 0.2, ny + STRIPE / 2)]
-            wiring.segments.setdefault(f"sd{unit}", []).append((snap(ny), nx - 0.3))
+            shapes += [box(MET1, nx - 0.15, ny - 0.2, nx + 0.15, ny + 0.2), square(VIA1, nx, ny, 0.15)]
+            shapes += switch_pair(wiring, unit, nx, y)
     # Shared gates of the eight units, contacted in the middle gap
     low, high = SINK_PITCH - POLY_OVER, top - SINK_PITCH + SINK_WIDTH + POLY_OVER
     middle = 4 * SINK_PITCH + SINK_WIDTH + (SINK_PITCH - SINK_WIDTH) / 2
@@ -317,7 +362,15 @@ def sink_array(wiring):
     wiring.labels["nsink"] = (MET1, first, middle)
     # vss spine of the right-hand nodes
     shapes.append(box(LI, right - 0.115, -PAD_OFFSET, right + 0.115, top + SINK_WIDTH + PAD_OFFSET))
-    shapes.append(box(NSDM, -IMPLANT_OVER, -IMPLANT_OVER, end_x + IMPLANT_OVER, top + SINK_WIDTH + IMPLANT_OVER))
+    shapes.append(box(NSDM, -SWITCH_SPAN - IMPLANT_OVER, -IMPLANT_OVER, end_x + IMPLANT_OVER,
+                      top + SINK_WIDTH + IMPLANT_OVER))
+    # Rails of the switches: yin up to its track, vdd down to a trunk segment
+    rail_low, rail_high = SINK_PITCH - 0.6, top - SINK_PITCH + SINK_WIDTH + 0.6
+    yin_x, vdd_x = SWITCH_NODES["yin"], SWITCH_NODES["vdd"]
+    shapes += [box(MET1, vdd_x - STRIPE / 2, rail_low - 0.7, vdd_x + STRIPE / 2, rail_high),
+               square(VIA1, vdd_x, rail_low - 0.45, 0.15),
+               box(MET2, vdd_x - 0.3, rail_low - 0.45 - STRIPE / 2, vdd_x + 0.2, rail_low - 0.45 + STRIPE / 2)]
+    wiring.segments.setdefault("vdd", []).append((snap(rail_low - 0.45), vdd_x - 0.3))
     bx0, by0, bx1, by1 = bounds([s for s in shapes if s[0] in (DIFF, POLY, LI)])
     rx0, ry0, rx1, ry1 = bx0 - RING_CLEAR, by0 - RING_CLEAR, bx1 + RING_CLEAR, by1 + RING_CLEAR
     shapes += ring(rx0, ry0, rx1, ry1, "p")
@@ -328,7 +381,8 @@ def sink_array(wiring):
                square(VIA1, tie_x, tie_y, 0.15),
                box(MET2, tie_x - 0.3, tie_y - STRIPE / 2, tie_x + 0.2, tie_y + STRIPE / 2)]
     wiring.segments.setdefault("vss", []).append((snap(tie_y), tie_x - 0.3))
-    return shapes, ry1 + RING
+    shapes.append(box(MET1, yin_x - STRIPE / 2, rail_low, yin_x + STRIPE / 2, ry1 + RING))
+    return shapes, ry1 + RING, yin_x
 
 
 # ------------------------------------------------------------------------------
@@ -407,20 +461,22 @@ WIDE = {"space": 0.6}   # inverter input stripe away from its output
 
 
 def summing_row():
-    """Every device on yin and the whole comparator. yin leaves downwards
-    onto one short track, the comparator's nets upwards."""
+    """Every device on yin but the steering switches, and the whole
+    comparator. yin leaves downwards onto one short track, the comparator's
+    nets upwards. The yin devices sit together at the left, nearest the
+    switches' yin rail."""
     pair = (1, [("co", "up"), ("yin", 1, "down"), ("tail", "up"), ("vmid", 1), ("cm", "up"),
                 ("vmid", 1), ("tail", "up"), ("yin", 1, "down"), ("co", "up")], {"lvt": True})
-    upper = [unit(("tail", "up"), "pcomp")] * 6 + [(1, [("b", "up"), ("co", 0.5), None, ("pinv", 3), "vdd"], WIDE)]
-    upper += [pair, (0.42, ["vmid", ("presetb", 1), "yin"]), (0.56, ["yin", ("preset", 0.5), "yin"])]
-    bypass = [(1, ["nd", ("vbp", 2), "yin"])]
-    lower = [(1, [("co", "up"), ("cm", 4), "vss", ("cm", 4), ("cm", "up")]),
-             (1, [("b", "up"), ("co", 0.5), None, ("ninv", 4), "vss"], WIDE),
-             (1, ["pd", ("vbn", 2), "yin"]), (0.42, ["vmid", ("preset", 1), "yin"]),
-             (0.42, ["yin", ("presetb", 0.5), "yin"])]
-    for k in range(8):
-        lower.append((0.42, ["yin", (f"uk{k}", 0.5), f"sd{k}", (f"u{k}", 0.5), "vdd"]))
-    return [("p", upper, "vdd", True), ("n", lower, "vss", True), ("p", bypass, "yin", False)]
+    preset_n = [(0.42, [("vmid", "up"), ("preset", 1), "yin", ("presetb", 0.5), "yin"]),
+                (1, ["pd", ("vbn", 2), "yin"])]
+    bypass   = [(1, ["yin", ("vbp", 2), "nd"])]
+    input_p  = [(0.56, ["yin", ("preset", 0.5), "yin"]), (0.42, ["yin", ("presetb", 1), "vmid"]), pair,
+                (1, [("b", "up"), ("co", 0.5), None, ("pinv", 3), "vdd"], WIDE)]
+    input_n  = [(1, [("b", "up"), ("co", 0.5), None, ("ninv", 4), "vss"], WIDE),
+                (1, [("co", "up"), ("cm", 4), "vss", ("cm", 4), ("cm", "up")])]
+    tails    = [unit(("tail", "up"), "pcomp")] * 6
+    return [("n", preset_n, "vss", True), ("p", bypass, "yin", False), ("p", input_p, "vdd", True),
+            ("n", input_n, "vss", True), ("p", tails, "vdd", True)]
 
 
 def place_row(groups):
@@ -439,16 +495,17 @@ def place_row(groups):
 # Cell
 # ------------------------------------------------------------------------------
 
-# Track order nearest the rows first. Keep switching nets off the first
-# tracks above the summing row, which couple to yin, and the preset pair away
-# from the comparator, since its edges kick the nodes of both.
+# Track order nearest the rows first. Give co the track after vmid above the
+# summing row, an empty track beyond it, which keeps its load near 5 fF. Keep
+# the other switching nets off the first tracks, which couple to yin, and the
+# preset pair away from the comparator, since its edges kick the nodes of both.
 BELOW_FIRST = ("yin", "vss", "vdd", "vmid")
-ABOVE_FIRST = ("vmid", "vbn", "vbp", "b", "cm", "tail", "co") + tuple(f"u{k}" for k in range(8)) + \
+ABOVE_FIRST = ("vmid", "co", GAP, "vbn", "vbp", "b", "cm", "tail") + tuple(f"u{k}" for k in range(8)) + \
               tuple(f"uk{k}" for k in range(8)) + ("presetb", "preset")
 
 # Trunk order nearest the rows first. Keep the fold's nodes and biases away
 # from the preset and steering trunks, with supply trunks between.
-TRUNKS_FIRST = ("nd", "pd", "vbn", "vmid", "vss") + tuple(f"sd{k}" for k in range(8)) + ("vdd",)
+TRUNKS_FIRST = ("nd", "pd", "vbn", "vmid", "vss", "vdd")
 
 PORTS = ("vdd vss yin yout b nsink vbn vbp vmid pcas pcomp ninv pinv t0 t1 t2 t3 t4 t5 half "
          "u0 u1 u2 u3 u4 u5 u6 u7 preset").split()
@@ -456,15 +513,20 @@ PORTS = ("vdd vss yin yout b nsink vbn vbp vmid pcas pcomp ninv pinv t0 t1 t2 t3
 
 def build():
     wiring = Wiring()
-    shapes, y = sink_array(wiring)
-    for groups in (summing_row(), logic_row(), cascode_row(), mirror_row()):
+    shapes, y, yin_x = sink_array(wiring)
+    for index, groups in enumerate((summing_row(), logic_row(), cascode_row(), mirror_row())):
         row_shapes, pins = place_row(groups)
         height = bounds(row_shapes)[3]
         down = [p for p in pins if p[3] == "down"]
         up   = [p for p in pins if p[3] == "up"]
-        tracks = len({p[0] for p in down})
+        tracks = len(track_slots({p[0] for p in down}, BELOW_FIRST))
         base = snap(y + 1.0 + 0.6 + tracks * TRACK_PITCH)
-        wiring.channel([(n, px, py + base, s) for n, px, py, s in down], base, "down", order=BELOW_FIRST)
+        rail = []
+        if index == 0:
+            # yin rail of the switches up to the first track, which is yin's
+            rail = [("yin", yin_x, base - 0.6, "down")]
+            shapes.append(box(MET1, yin_x - STRIPE / 2, y, yin_x + STRIPE / 2, base - 0.6))
+        wiring.channel([(n, px, py + base, s) for n, px, py, s in down] + rail, base, "down", order=BELOW_FIRST)
         shapes += shift(row_shapes, 0, base)
         y = wiring.channel([(n, px, py + base, s) for n, px, py, s in up], base + height, "up",
                            order=ABOVE_FIRST)
