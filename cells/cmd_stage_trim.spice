@@ -199,6 +199,20 @@ xmp_out_46    pox       pd       vdd       vdd   sky130_fd_pr__pfet_01v8 w=1 l=3
 * output cascode, one device of 46/1
 xmp_outcas    yout      pcas     pox       vdd   sky130_fd_pr__pfet_01v8 w=46 l=1 ad=13.34 as=13.34 pd=92.58 ps=92.58
 
+* ------------------------------------------------------------------------------
+* Standing current of the mirror
+* ------------------------------------------------------------------------------
+* Near a fold the diode carried only |y - R/2|, a few nA, against about
+* 2 pF of unit gates on pd, a time constant of 25 us. One sink unit keeps
+* R/16 in the diode, and two units take its doubled copy off yout again.
+* The same unit geometry in the same array makes the three match like the
+* R/2 units, and the trim search takes out the mirror's share.
+* standing current, R/16
+xstand      pd     nsink  vss    cmd_stage_trim_sink_unit
+* its copy, 2 x R/16
+xstandout1  yout   nsink  vss    cmd_stage_trim_sink_unit
+xstandout2  yout   nsink  vss    cmd_stage_trim_sink_unit
+
 * Steer each leg to yout or to vss, so the load on pd never changes. The
 * yout switch is a PMOS, because yout reaches 1.3 V in the upper branch.
 * leg t5, 4 units
