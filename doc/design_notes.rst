@@ -521,3 +521,8 @@ at tt on the extracted cell.
      - The redrawn preset and presetb wires couple equally to yin, so the
        dummies' leftover charge no longer meets an opposite wiring term.
      - Not mended. The kick stays a fifth of the 1 mV budget.
+   * - Latch-up rule LU.2 failed along the standing unit's row
+     - With thirteen rows in the sink array, the middle of the centre row
+       lay 15.0 um from the ring's contacts above and below, and Magic's
+       check reaches 14.9 um.
+     - The ring sits 0.5 um above and below the array instead of 0.8 um.

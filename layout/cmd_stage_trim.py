@@ -11,7 +11,8 @@ a first-metal stripe to its net's second-metal track in the channel above or
 below the row. A net
 found in more than one channel climbs a third-metal trunk left of the rows.
 The steering switches sit beside the sink array, each at its unit's drain,
-so that only yin, on one first-metal rail, climbs to the summing row."""
+so that only yin, on one first-metal rail, climbs to the summing row. The
+drains of the three unswitched units join the pd and yout trunks."""
 
 import sys
 
@@ -269,14 +270,15 @@ class Wiring:
 
     def trunks(self, x_start, first=()):
         """Met3 trunk for every net on more than one segment, nets in first
-        nearest the rows and in its order."""
-        index = 0
-        for net in sorted(self.segments, key=lambda n: first.index(n) if n in first else len(first)):
-            segments = self.segments[net]
-            if len(segments) < 2:
+        nearest the rows and in its order; a GAP in first stays empty."""
+        joined = [net for net in self.segments if len(self.segments[net]) > 1]
+        slots  = [net for net in first if net == GAP or net in joined]
+        slots += [net for net in joined if net not in first]
+        for index, net in enumerate(slots):
+            if net == GAP:
                 continue
+            segments = self.segments[net]
             x = snap(x_start - index * TRUNK_PITCH)
-            index += 1
             ys = [y for y, _ in segments]
             self.shapes.append(box(MET3, x - TRUNK / 2, min(ys) - 0.2, x + TRUNK / 2, max(ys) + 0.2))
             for y, x_left in segments:
@@ -293,7 +295,13 @@ SINK_LENGTH   = 20
 SINK_GATES    = 24
 SINK_GAP      = 0.5
 SINK_PITCH    = 2.2
-SINK_ORDER    = (None, 0, 2, 4, 6, 7, 5, 3, 1, None)   # None is a dummy unit
+# Rows bottom up: None is a dummy unit, a number a steered unit, a name an
+# unswitched unit, whose drain net STANDING gives. Hold the ring closer above
+# and below than elsewhere, which keeps the centre row within the 15 um
+# latch-up reach (LU.2) of the ring's contacts.
+SINK_CLEAR    = 0.5                                    # ring to array, above and below
+SINK_ORDER    = (None, "standout1", 0, 2, 4, 6, "stand", 7, 5, 3, 1, "standout2", None)
+STANDING      = {"stand": "pd", "standout1": "yout", "standout2": "yout"}
 SWITCH_WIDTH  = 0.42
 SWITCH_LENGTH = 0.5
 SWITCH_GAP    = 0.6                                    # switch island to sink strip
@@ -322,8 +330,9 @@ def switch_pair(wiring, unit, node_x, y):
 
 
 def sink_array(wiring):
-    """Ten strips of 24 gates, dummies on vss at both ends, and left of each
-    unit its steering switches. Returns shapes, the top edge and the x of
+    """Thirteen strips of 24 gates, dummies on vss at both ends, the standing
+    unit at the centre and its two copies next to the dummies. Left of each
+    steered unit sit its switches. Returns shapes, the top edge and the x of
     the yin rail, which build() carries up to the yin track."""
     shapes = []
     gate_x = [DIFF_END + CONTACT + GATE_SPACE + k * (SINK_LENGTH + SINK_GAP) for k in range(SINK_GATES)]
@@ -350,10 +359,14 @@ def sink_array(wiring):
             nx, ny = node_x[0], y + SINK_WIDTH / 2
             shapes += diffusion_contacts(nx, y, SINK_WIDTH)
             shapes += [box(MET1, nx - 0.15, ny - 0.2, nx + 0.15, ny + 0.2), square(VIA1, nx, ny, 0.15)]
-            shapes += switch_pair(wiring, unit, nx, y)
-    # Shared gates of the eight units, contacted in the middle gap
+            if unit in STANDING:
+                # drain straight to its trunk
+                wiring.segments.setdefault(STANDING[unit], []).append((snap(ny), nx - 0.1))
+            else:
+                shapes += switch_pair(wiring, unit, nx, y)
+    # Shared gates of the eleven units, contacted in the gap above the centre row
     low, high = SINK_PITCH - POLY_OVER, top - SINK_PITCH + SINK_WIDTH + POLY_OVER
-    middle = 4 * SINK_PITCH + SINK_WIDTH + (SINK_PITCH - SINK_WIDTH) / 2
+    middle = (len(SINK_ORDER) - 1) // 2 * SINK_PITCH + SINK_WIDTH + (SINK_PITCH - SINK_WIDTH) / 2
     for gx in gate_x:
         shapes.append(box(POLY, gx, low, gx + SINK_LENGTH, high))
         shapes += gate_contact(gx + SINK_LENGTH / 2, middle, SINK_LENGTH)
@@ -365,14 +378,15 @@ def sink_array(wiring):
     shapes.append(box(NSDM, -SWITCH_SPAN - IMPLANT_OVER, -IMPLANT_OVER, end_x + IMPLANT_OVER,
                       top + SINK_WIDTH + IMPLANT_OVER))
     # Rails of the switches: yin up to its track, vdd down to a trunk segment
-    rail_low, rail_high = SINK_PITCH - 0.6, top - SINK_PITCH + SINK_WIDTH + 0.6
+    switched = [row for row, unit in enumerate(SINK_ORDER) if isinstance(unit, int)]
+    rail_low, rail_high = switched[0] * SINK_PITCH - 0.6, switched[-1] * SINK_PITCH + SINK_WIDTH + 0.6
     yin_x, vdd_x = SWITCH_NODES["yin"], SWITCH_NODES["vdd"]
     shapes += [box(MET1, vdd_x - STRIPE / 2, rail_low - 0.7, vdd_x + STRIPE / 2, rail_high),
                square(VIA1, vdd_x, rail_low - 0.45, 0.15),
                box(MET2, vdd_x - 0.3, rail_low - 0.45 - STRIPE / 2, vdd_x + 0.2, rail_low - 0.45 + STRIPE / 2)]
     wiring.segments.setdefault("vdd", []).append((snap(rail_low - 0.45), vdd_x - 0.3))
     bx0, by0, bx1, by1 = bounds([s for s in shapes if s[0] in (DIFF, POLY, LI)])
-    rx0, ry0, rx1, ry1 = bx0 - RING_CLEAR, by0 - RING_CLEAR, bx1 + RING_CLEAR, by1 + RING_CLEAR
+    rx0, ry0, rx1, ry1 = bx0 - RING_CLEAR, by0 - SINK_CLEAR, bx1 + RING_CLEAR, by1 + SINK_CLEAR
     shapes += ring(rx0, ry0, rx1, ry1, "p")
     for bar in (-PAD_OFFSET, top + SINK_WIDTH + PAD_OFFSET):
         shapes.append(box(LI, node_x[0] - 0.115, bar, node_x[0] + 0.115, ry0 if bar < 0 else ry1))
@@ -503,9 +517,11 @@ BELOW_FIRST = ("yin", "vss", "vdd", "vmid")
 ABOVE_FIRST = ("vmid", "co", GAP, "vbn", "vbp", "b", "cm", "tail") + tuple(f"u{k}" for k in range(8)) + \
               tuple(f"uk{k}" for k in range(8)) + ("presetb", "preset")
 
-# Trunk order nearest the rows first. Keep the fold's nodes and biases away
-# from the preset and steering trunks, with supply trunks between.
-TRUNKS_FIRST = ("nd", "pd", "vbn", "vmid", "vss", "vdd")
+# Trunk order nearest the rows first. Give yout the first trunk, which keeps
+# its joins short, and an empty one beyond it, which holds its coupling to nd
+# near 2.6 fF. Keep the fold's nodes and biases away from the preset and
+# steering trunks, with supply trunks between.
+TRUNKS_FIRST = ("yout", GAP, "nd", "pd", "vbn", "vmid", "vss", "vdd")
 
 PORTS = ("vdd vss yin yout b nsink vbn vbp vmid pcas pcomp ninv pinv t0 t1 t2 t3 t4 t5 half "
          "u0 u1 u2 u3 u4 u5 u6 u7 preset").split()
