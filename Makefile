@@ -207,3 +207,34 @@ signoff: setup rtl synth layout
 	exit $$status
 
 test: setup pytest test-rtl test-gates signoff
+
+# ------------------------------------------------------------------------------
+# Crossing corners, outside CI
+# ------------------------------------------------------------------------------
+
+# Run each bench at each crossing corner, two runs at a time, then collect
+# the figures and row verdicts into build/crossings/results.md. Keep each
+# run's log and status beside its folder, because signoff sim refuses an
+# output folder holding files of others. Cap OpenMP at one thread, because
+# follower_loop and stage leave ngspice at its default of two.
+CROSSING_CONFIG  = crossings/cmd_crossings.toml
+CROSSING_CORNERS = slow_hot fast_hot_low slow_passive_low fast_passive_high
+CROSSING_BENCHES = bias_loop stage startup follower_loop
+CROSSING_JOBS    = 2
+
+.PHONY: crossings
+
+crossings:
+	@rm -rf build/crossings
+	@mkdir -p build/crossings
+	@total=$$(( $(words $(CROSSING_BENCHES)) * $(words $(CROSSING_CORNERS)) )); \
+	for bench in $(CROSSING_BENCHES); do \
+	    for corner in $(CROSSING_CORNERS); do echo "$$bench $$corner"; done; \
+	done | OMP_THREAD_LIMIT=1 xargs -P $(CROSSING_JOBS) -L 1 bash -c ' \
+	    run=build/crossings/$$0/$$1; mkdir -p build/crossings/$$0; \
+	    echo "crossings: start $$0 at $$1"; \
+	    if signoff sim $(CROSSING_CONFIG) $$0 --corner $$1 --out $$run > $$run.log 2>&1; \
+	    then echo 0 > $$run.status; else echo 1 > $$run.status; fi; \
+	    count=$$(ls build/crossings/*/*.status | wc -l); \
+	    echo "crossings: [$$count/'"$$total"'] $$0 at $$1 ends with status $$(cat $$run.status)"'
+	$(PYTHON) tools/crossing_table.py $(CROSSING_CONFIG) build/crossings build/crossings/results.md

@@ -31,7 +31,7 @@ def deck(corner):
     return f"""* start-up
 {board.includes(corner)}
 {text}
-.options gmin=1e-15
+.options gmin=1e-15 klu
 .control
 tran 2u {STOP} uic
 wrdata startup.dat v(vdd) i(vx) {probes}

@@ -133,20 +133,16 @@ xmdrive2      vdd          iref         nsink        vss   sky130_fd_pr__nfet_01
 * follower load, about 200 nA at nsink
 xmload        nsink        nsink        vss          vss   sky130_fd_pr__nfet_01v8 w=0.7 l=15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 * Compensate on iref with a series RC. The triode PMOS stack sets the
-* loop zero, and 80 um2 of gate gives about 0.7 pF.
-* zero resistor, ten segments in triode
+* loop zero, and 320 um2 of gate gives about 2.7 pF. Keep the unity-gain
+* crossing near 30 kHz, because the long master stacks add phase lag above
+* about 20 kHz. Ten segments on 80 um2 crossed near 55 kHz with 28 to 40
+* degrees of phase margin.
+* zero resistor, three segments in triode
 xmzero01      iref         vss          zero_1       vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
 xmzero02      zero_1       vss          zero_2       vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xmzero03      zero_2       vss          zero_3       vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xmzero04      zero_3       vss          zero_4       vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xmzero05      zero_4       vss          zero_5       vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xmzero06      zero_5       vss          zero_6       vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xmzero07      zero_6       vss          zero_7       vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xmzero08      zero_7       vss          zero_8       vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xmzero09      zero_8       vss          zero_9       vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-xmzero10      zero_9       vss          compensation vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
-* integrating capacitor, 80 um2 of gate
-xmcomp        vss          compensation vss          vss   sky130_fd_pr__nfet_01v8 w=8 l=10 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmzero03      zero_2       vss          compensation vdd   sky130_fd_pr__pfet_01v8 w=0.55 l=20 ad=0.16 as=0.16 pd=1.68 ps=1.68
+* integrating capacitor, 320 um2 of gate
+xmcomp        vss          compensation vss          vss   sky130_fd_pr__nfet_01v8 w=32 l=10 ad=9.28 as=9.28 pd=64.58 ps=64.58
 
 * ------------------------------------------------------------------------------
 * Input follower bias, 100 nA

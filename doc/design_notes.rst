@@ -93,8 +93,30 @@ Table 1 lists each failure met in the circuits, its cause and its fix.
        follower loop keeps 72.6 degrees (own runs, schematic). The loop on
        iref is shown stable only by these transients, with one overshoot
        of about 230 mV and an undershoot below 20 mV, and has no AC run.
+       The AC run came later (row "iref loop phase margin of 28 to 40
+       degrees" below).
        The controller's wait grows from 24 to 35 cycles (1.07 ms), the
        slowest start-up plus 25 %, so ready comes 11 cycles later.
+   * - iref loop phase margin of 28 to 40 degrees
+     - The bias_loop bench opens the loop between iref and the follower
+       gates by double injection, with the whole chain on nsink. Its own
+       runs (schematic) gave 33.7 degrees at 53.5 kHz at tt, 39.8 degrees
+       at 49.7 kHz at slow_cold and 27.7 degrees at 56.6 kHz at fast_hot,
+       with gain margins of 5.3 dB to 7.2 dB. The loop phase falls steeply
+       above about 20 kHz, from -104 degrees at 18 kHz to -150 degrees at
+       56 kHz at tt. The bench does not isolate the source of this lag.
+     - The series RC on iref has three triode segments in place of ten
+       and 320 um2 of gate in place of 80 um2, so the loop gain falls and
+       the zero's time constant grows by about 1.2 by segment count and
+       gate area. Own bias_loop runs read 72.1 degrees at 29.5 kHz at tt,
+       69.3 degrees at 26.7 kHz at slow_cold and 71.6 degrees at 34.0 kHz
+       at fast_hot, with gain margins of 11.8 dB to 14.6 dB. With the
+       bench reference lowered to 50 nA and to 25 nA, a stand-in for the
+       lower currents of start-up, own runs at tt after release read
+       71.0 degrees at 15.8 kHz and 69.9 degrees at 8.6 kHz. Own startup
+       runs settle in 669 us at tt, 499 us at slow_cold and 872 us at
+       fast_hot, against 637 us, 472 us and 838 us in the CI run of commit
+       7e202aa, with vbn the slowest line at each corner (schematic).
    * - Decision time of 81 us to 108 us against about 45 us
      - The summing node holds 60 fF to 68 fF at the fold, and the quiescent
        current of the bypass pair cannot rise because the off-branch leakage
@@ -348,6 +370,12 @@ Table 2 lists each failure met in the benches and the simulator.
      - Open. trtol stays as ngspice sets it. The device count of the
        calibration circuit is the remaining lever, and most of it is the
        stacked sink units of stages 1 to 3 and the bias bank.
+   * - startup at 7 to 15 CPU-minutes a corner
+     - Its deck of the whole chain ran without KLU, unlike every other
+       transient bench.
+     - startup runs with KLU, 5.1 minutes at tt with the same settle times
+       (own run, schematic). KLU is not used by noise and decision_noise,
+       because ngspice 45 refuses a noise analysis under it.
    * - Each ramp alone 1.6 LSB wrong at codes 124 and 131
      - The ramp rate jumped from 300 to 20 us per LSB at the edges of the
        slow window, and the chain's lag jumped with it onto one code.
@@ -427,6 +455,17 @@ Table 2 lists each failure met in the benches and the simulator.
        0.2 V below the range, back to code 8 and then 0.2 V above the range.
        Own overload runs read codes 0 and 255 at slow_cold and fast_hot,
        with 3.2 uW and 3.6 uW below the range (schematic).
+
+   * - bias_loop found the unreleased state at slow_cold
+     - With the compensation of Table 1, gmin and source stepping of the
+       whole chain failed at slow_cold, and the operating point by
+       transient stopped after its default 10 us with the start-up timer
+       node at 0.03 V (own runs, schematic). A node set on the timer node
+       did not change this.
+     - The bench runs the transient for 2 ms, past the start-up, and fails
+       unless the timer node is above half the supply. The settled
+       follower current then equals the one found by gmin stepping before
+       the change, 110.6 nA a device.
 
 3. Worst DNL codes
 ==================
@@ -526,3 +565,116 @@ at tt on the extracted cell.
        lay 15.0 um from the ring's contacts above and below, and Magic's
        check reaches 14.9 um.
      - The ring sits 0.5 um above and below the array instead of 0.8 um.
+
+5. Crossing corners
+===================
+
+The CI corners pair slow devices with high resistors and capacitors, and fast
+devices with low ones, each at its own supply and temperature. The four
+crossings of Table 5 pair them otherwise. They run outside CI, from
+crossings/cmd_crossings.toml, with make crossings, which runs the startup,
+follower_loop, bias_loop and stage benches at each crossing two runs at a
+time and writes build/crossings/results.md.
+
+.. list-table:: Table 5. Crossing corners
+   :header-rows: 1
+   :widths: 28 14 16 18 24
+
+   * - Corner
+     - Process
+     - Supply (V)
+     - Temperature (C)
+     - Resistors and capacitors
+   * - slow_hot
+     - ss
+     - 1.7
+     - 70
+     - high
+   * - fast_hot_low
+     - ff
+     - 1.7
+     - 70
+     - low
+   * - slow_passive_low
+     - ss
+     - 1.7
+     - 0
+     - low
+   * - fast_passive_high
+     - ff
+     - 1.9
+     - 0
+     - high
+
+Table 6 gives the main figures of the one run of make crossings, on commit
+a05ca73 with local changes (the bias_loop bench, the compensation of cmd_bias
+in Table 1, the crossing configuration and its make target). All figures
+come from the schematic with estimated wire loads. The run's own table step
+stopped on the start-up row that fast_passive_high missed, because signoff
+sim exits with 1 on a missed row, and the table was then written again from
+the same run folders with a step that keeps such figures.
+
+.. list-table:: Table 6. Crossing-corner figures (schematic)
+   :header-rows: 1
+   :widths: 32 12 17 17 22
+
+   * - Figure (row)
+     - slow_hot
+     - fast_hot_low
+     - slow_passive_low
+     - fast_passive_high
+   * - startup.settle_us (at most 1000)
+     - 468
+     - 716
+     - 498
+     - 1555, missed
+   * - Slowest start-up line
+     - vbn
+     - vbn
+     - vbn
+     - vbn
+   * - follower_loop.phase_margin_deg (at least 45)
+     - 73.3
+     - 73.7
+     - 71.9
+     - 72.1
+   * - bias_loop.phase_margin_deg (at least 45)
+     - 71.7
+     - 72.7
+     - 69.3
+     - 72.0
+   * - bias_loop.unity_gain_hz
+     - 25.5 k
+     - 30.2 k
+     - 26.6 k
+     - 34.9 k
+   * - bias_loop.gain_margin_db
+     - 14.1
+     - 12.8
+     - 14.6
+     - 12.1
+   * - stage.decision_margin (at least 2)
+     - 14.4
+     - 16.2
+     - 23.7
+     - 31.1
+   * - stage.threshold_pa (at most 25)
+     - 1.84
+     - 1.89
+     - 1.98
+     - 3.14
+
+Every block works at every crossing, and every row holds except one. At
+fast_passive_high the start-up misses its row of 1000 us with 1555 us. The
+slow lines are vbn (1555 us), vmid (1337 us), vbp (1327 us) and pcas
+(1087 us), while nsink settles in 110 us and the x-line current in 157 us,
+so the iref loop is not the slow part. The bypass replicas charge vbn and
+vbp at 296 pA, which leaves these lines slowest at every corner. An own
+startup run at fast_passive_high on the cells before the compensation change
+of Table 1 settled in 1519 us, also with vbn slowest (schematic), so the miss
+comes before that change, which adds 36 us. The miss is open.
+
+The untrimmed stage's upper-branch gain error (stage4_gain_error_high_pct)
+reads -1.44 % at slow_passive_low, against +0.01 % to -0.17 % at the other
+crossings. No row covers it, and this run gives no figure at the CI corners
+to compare with.

@@ -136,6 +136,16 @@ the tool does not read, and printed 12.0, 12.0 and 11.2 CPU-minutes.
 | trim_mc | - |  |  |
 | total printed | 181.9 | | |
 
+A third command runs the crossing corners of crossings/cmd_crossings.toml,
+which CI does not run. It runs the startup, follower_loop, bias_loop and
+stage benches at each of four corners, two runs at a time, and writes the
+figures and row verdicts to build/crossings/results.md. The design notes
+record its results in section 4.
+
+```
+make crossings
+```
+
 Every bench that needs trims calibrates for itself. The supply ramps from 0,
 and the controller in d_cosim runs its whole search on the bias, the follower
 and stages 1 to 4 with a last stage as load, which also spares the
@@ -162,6 +172,7 @@ The repository holds the following parts.
 | tools/ | gm/ID tables of the kit's devices, the measurements, the gate-level netlist writer |
 | tests/ | pytest tests of the measurements, Icarus tests of the logic |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
+| crossings/ | configuration of the crossing corners, run outside CI |
 | doc/ | design review record and design notes |
 
 The gm/ID tables that the device sizes cite come from `python3 tools/gmid.py`,
