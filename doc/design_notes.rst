@@ -220,17 +220,24 @@ Table 1 lists each failure met in the circuits, its cause and its fix.
    * - Step settling at 1 LSB with no margin at tt and fast_hot
      - Both ends of the step (codes 60 and 188) lie four codes from a fold
        of stage 2, where y1 is 2.7 nA from R/2. Stage 2's PMOS diode then
-       carries 2.7 nA against about 1.8 pF of unit gates on pd (diode,
+       carried 2.7 nA against about 1.8 pF of unit gates on pd (diode,
        output, trim and half-LSB units), a time constant near 24 us. In the
        CI run of commit 7e202aa at fast_hot, x settled within 0.03 LSB 45 us
        after the rising step, but the code passed 190 at 58 us, read 189 at
        100 us and reached its final 188 only at 121 us. The last two bits
        followed stage 2's slow tail (own rerun of that deck with the stage
        nodes saved, schematic).
-     - Open. A standing current in each stage's PMOS diode, taken off again
-       at the output, would keep the diode fast near every fold. It changes
-       the stage's offset and its drawn mirror row, so it waits for the
-       layout of cmd_stage_trim. The row holds at 1 LSB.
+     - A sink unit on pd keeps a standing R/16 in the diode of stages 1 to
+       3, and two units take its doubled copy off yout. On the schematic
+       the step then read 0 LSB at tt (settled in 64 us and 59 us) and
+       1 LSB at fast_hot, where the final input sits on the 188 to 189
+       transition and the last bit toggles every 30 us to 35 us (own step
+       runs). DNL read 0.23, 0.39 and 0.37 LSB at tt, slow_cold and
+       fast_hot (own dc_sweep runs, schematic). With the drawn stages
+       extracted the step reads 1 LSB at tt, settling in 91 us and 90 us.
+       There y1 still carries 2 LSB 60 us after the step and about 0.2 LSB
+       after 80 us, a tail that the schematic did not have (own rerun with
+       y1 saved). Its node is not found yet.
    * - Untrimmed gain errors of stages 4 to 7 up to 14.5 % against 0.5 %
      - Over the 48 stage gains of the CI run of commit 7e202aa (stage_mc,
        12 samples at tt, schematic), the upper branch spreads by 6.0 %
