@@ -35,7 +35,7 @@ import board      # noqa: E402
 import measure    # noqa: E402
 
 BASE_TIME   = 20e-6
-FOLD_TIME   = 128e-6
+FOLD_TIME   = 64e-6
 FOLD_STAGES = 3
 NEAREST_LSB = 0.5
 KNOT_LSB    = 0.25

@@ -388,7 +388,20 @@ Table 2 lists each failure met in the benches and the simulator.
        slow window, and the chain's lag jumped with it onto one code.
      - The time per LSB is 20 us plus 128 us over the distance from each
        fold of stages 1 to 3, weighted by the stage's current, so the lag
-       in LSB stays nearly constant and changes gradually.
+       in LSB stays nearly constant and changes gradually. With the
+       standing current in the mirrors of stages 1 to 3 the hysteresis
+       between the ramps near the folds fell from about 1.5 LSB to 0.4 to
+       0.8 LSB at tt (own dc_sweep run, schematic), while codes 1 to 15 and
+       250 to 254 kept about 2.8 LSB from the follower. The fold term is
+       now 64 us, which cuts each ramp from 10.3 ms to 7.7 ms.
+   * - Extracted stages doubled the cost of a calibration
+     - The first 0.8 ms of a calibration took 245 s on the schematic, 336 s
+       with the extracted stages stripped of their capacitors and 442 s as
+       extracted (own runs at tt). The extracted cell held 591 devices
+       against 490 in the schematic, because every cascode finger and
+       every dummy counts, and its 1,812 capacitors added iterations.
+     - The cascodes are drawn as 5, 10, 1 and 1 wide fingers instead of 77
+       unit fingers, 531 devices. The capacitors stay as extracted.
    * - Codes 1 to 85 placed at the start of a ramp
      - The segment began at its operating point, whose comparator state read
        code 85 for the first samples (own dc_sweep run at tt, schematic).

@@ -447,11 +447,11 @@ def cascode_row():
         islands.append((0.42, [f"uk{a}", (f"u{a}", 0.15), "vdd", (f"u{b}", 0.15), f"uk{b}"]))
     for a, b in (("t5", "t4"), ("t3", "t2"), ("t1", "t0"), ("half", "preset")):
         islands.append((0.42, [f"{a}b", (a, 0.15), "vdd", (b, 0.15), f"{b}b"]))
-    islands.append(fingers(1, 1, "pcas", ("pdx", "pd"), 25))
-    islands.append(fingers(1, 1, "pcas", ("pox", "yout"), 46))
-    islands.append(fingers(1, 1, "pcas", ("lt5x", "lt5c"), 4))
+    islands.append(fingers(5, 1, "pcas", ("pdx", "pd"), 5))
+    islands.append(fingers(4.6, 1, "pcas", ("pox", "yout"), 10))
+    islands.append(fingers(4, 1, "pcas", ("lt5x", "lt5c"), 1))
     islands.append((1, ["lt5c", ("t5b", 0.5), "yout"]))
-    islands.append(fingers(1, 1, "pcas", ("lt4x", "lt4c"), 2))
+    islands.append(fingers(2, 1, "pcas", ("lt4x", "lt4c"), 1))
     islands.append((1, ["lt4c", ("t4b", 0.5), "yout"]))
     for leg in ("t3", "t2", "t1", "t0", "half"):
         islands.append((1, [f"l{leg}x", ("pcas", 1), f"l{leg}c", (f"{leg}b", 0.5), "yout"]))
