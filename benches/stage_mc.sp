@@ -28,8 +28,12 @@ iin_trim    vdd          yin_trim     pwl(0 49.2n 20m 50.8n 40m 49.2n)
 vtrim5      t5           0            {vdd}
 xtrim       vdd 0 yin_trim yout_trim b_trim nsink vbn vbp vmid pcas pcomp ninv pinv
 + 0 0 0 0 0 t5 0 0 0 0 0 0 0 0 0 0 cmd_stage_trim
+* Read the fold from the output current, whose minimum lies where the
+* bypass pair's summed current is least. The drawn cell is extracted, and
+* its devices are renumbered, so no device inside it can be probed.
+vmeter_trim yout_trim    ynext_trim   0
 * next-stage input as the load, b on its wire load only
-xlast_trim  vdd 0 yout_trim blast_trim nsink vbn vbp vmid pcomp ninv pinv cmd_stage_last
+xlast_trim  vdd 0 ynext_trim blast_trim nsink vbn vbp vmid pcomp ninv pinv cmd_stage_last
 
 * ------------------------------------------------------------------------------
 * Stages 4 to 7, untrimmed, each with a last stage as its load
@@ -56,14 +60,12 @@ xl7         vdd 0 ynext_s7 bl_s7 nsink vbn vbp vmid pcomp ninv pinv cmd_stage_la
 * ------------------------------------------------------------------------------
 * Ramp, then the two ends of the range
 * ------------------------------------------------------------------------------
-* ramp.txt columns: input, v(yin_trim), v(b_trim), bypass NMOS and PMOS currents
+* ramp.txt columns: input, v(yin_trim), v(b_trim), output current
 .control
-save yin_trim b_trim @iin_trim[current] @m.xtrim.xmn_bypass.msky130_fd_pr__nfet_01v8[id]
-+ @m.xtrim.xmp_bypass.msky130_fd_pr__pfet_01v8[id]
+save yin_trim b_trim @iin_trim[current] i(vmeter_trim)
 + i(vmeter_s4) i(vmeter_s5) i(vmeter_s6) i(vmeter_s7)
 tran 1u 40.6m 0 100u
-wrdata ramp.txt @iin_trim[current] v(yin_trim) v(b_trim)
-+ @m.xtrim.xmn_bypass.msky130_fd_pr__nfet_01v8[id] @m.xtrim.xmp_bypass.msky130_fd_pr__pfet_01v8[id]
+wrdata ramp.txt @iin_trim[current] v(yin_trim) v(b_trim) i(vmeter_trim)
 * gain |yout / (yin - R/2)| at yin = R, then at yin = 0
 meas tran out_high_4 find i(vmeter_s4) at=40.39m
 meas tran out_low_4 find i(vmeter_s4) at=40.59m

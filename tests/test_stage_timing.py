@@ -195,14 +195,29 @@ def test_mismatch_post_reads_its_ramp(tmp_path):
     fold, threshold = 49.93e-9, 49.945e-9
     times, inputs, node, bit, bypass = synthetic_ramp(fold, threshold, span=800e-12)
     times = [t * 25 for t in times]
-    half = [b / 2 for b in bypass]
+    # output of a 1:2 mirror with a standing-current offset of -40 pA
+    output = [2 * b - 40e-12 for b in bypass]
     path = tmp_path / "ramp.txt"
-    write_table(str(path), [times, inputs, node, bit, half, [-b for b in half]])
-    found = stage_mc_post.thresholds(str(path), VDD)
-    for direction in ("up", "down"):
-        assert found[direction]["fold"] == pytest.approx(fold, abs=0.1e-12)
-        assert (found[direction]["threshold"] - found[direction]["fold"]
-                == pytest.approx(threshold - fold, abs=1.1e-12))
+    for sign in (1, -1):
+        write_table(str(path), [times, inputs, node, bit, [sign * value for value in output]])
+        found = stage_mc_post.thresholds(str(path), VDD)
+        for direction in ("up", "down"):
+            assert found[direction]["fold"] == pytest.approx(fold, abs=0.1e-12)
+            assert (found[direction]["threshold"] - found[direction]["fold"]
+                    == pytest.approx(threshold - fold, abs=1.1e-12))
+
+
+def test_mismatch_post_refuses_an_output_with_no_fold(tmp_path):
+    fold, threshold = 49.93e-9, 49.945e-9
+    times, inputs, node, bit, bypass = synthetic_ramp(fold, threshold, span=800e-12)
+    times = [t * 25 for t in times]
+    path = tmp_path / "ramp.txt"
+    write_table(str(path), [times, inputs, node, bit, [30e-12] * len(times)])
+    with pytest.raises(stage.BenchError):
+        stage_mc_post.thresholds(str(path), VDD)
+    write_table(str(path), [times, inputs, node, bit])
+    with pytest.raises(stage.BenchError):
+        stage_mc_post.thresholds(str(path), VDD)
 
 
 # ------------------------------------------------------------------------------

@@ -140,7 +140,7 @@ A third command runs the crossing corners of crossings/cmd_crossings.toml,
 which CI does not run. It runs the startup, follower_loop, bias_loop and
 stage benches at each of four corners, two runs at a time, and writes the
 figures and row verdicts to build/crossings/results.md. The design notes
-record its results in section 4.
+record its results in section 5.
 
 ```
 make crossings
@@ -169,8 +169,9 @@ The repository holds the following parts.
 | cells/ | one hand-written SPICE subcircuit per block, and cmd_core, the wired chain |
 | rtl/ | cmd_ctrl, cmd_gray2bin and the cosimulation top cmd_logic, in SystemVerilog |
 | benches/ | one bench per row of the specification, and board.py, the bench board |
-| tools/ | gm/ID tables of the kit's devices, the measurements, the gate-level netlist writer |
+| tools/ | gm/ID tables of the kit's devices, the measurements, the gate-level netlist writer, the layout picture |
 | tests/ | pytest tests of the measurements, Icarus tests of the logic |
+| layout/ | cmd_stage_trim.py, the gdstk script that draws the trimmed stage |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, run outside CI |
 | doc/ | design review record and design notes |
