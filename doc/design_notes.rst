@@ -402,6 +402,23 @@ Table 2 lists each failure met in the benches and the simulator.
        every dummy counts, and its 1,812 capacitors added iterations.
      - The cascodes are drawn as 5, 10, 1 and 1 wide fingers instead of 77
        unit fingers, 531 devices. The capacitors stay as extracted.
+   * - stage_mc stopped with no such vector on the drawn cell
+     - The deck probed the bypass devices of cmd_stage_trim by their
+       schematic names, which extraction renumbers, and a deck cannot look
+       them up.
+     - An ammeter on the stage's output gives the fold as the least output
+       current, which lies where the bypass pair's summed current is least.
+       The standing current leaves an offset of either sign there, so the
+       fit shifts the output to a fixed floor first. Two own samples read
+       12.1 pA and 15.6 pA.
+   * - Rows of cmd_stage_trim failed as not laid out
+     - In a configuration of kind analog, signoff fails a row while any cell
+       of its bench has no layout, and holds the mixed netlist to the row in
+       a separate item, ROW/schematic. cmd_adc is of kind models, where the
+       rows are judged on the same mixed netlist and pass as they are.
+     - The three rows of cmd_stage_trim stand in signoff/pending until
+       cmd_bias, cmd_stage and cmd_stage_last are drawn, and their
+       ROW/schematic items gate CI.
    * - Codes 1 to 85 placed at the start of a ramp
      - The segment began at its operating point, whose comparator state read
        code 85 for the first samples (own dc_sweep run at tt, schematic).
