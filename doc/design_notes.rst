@@ -238,6 +238,29 @@ Table 1 lists each failure met in the circuits, its cause and its fix.
        There y1 still carries 2 LSB 60 us after the step and about 0.2 LSB
        after 80 us, a tail that the schematic did not have (own rerun with
        y1 saved). Its node is not found yet.
+   * - DNL of 0.99 LSB to 1.03 LSB with the drawn stages extracted
+     - In the CI run of commit 3b73caf the worst codes lie at 240 to 251
+       and 14 to 16 (243 +1.03 LSB at tt), and code widths there jump from
+       0.2 LSB to 2.6 LSB from one code to the next on each ramp alone,
+       with the hysteresis between the ramps moving from 1 LSB to 3.4 LSB.
+       The widths are erratic, not a smooth lag, which points to the
+       toggling seen on the schematic at fast_hot, where the last bit
+       changed every 30 us with the input on a transition, now grown by
+       the extracted coupling. The same chain on the schematic with the
+       standing current read 0.23 LSB to 0.39 LSB (own dc_sweep runs).
+       Stages 2 onward are suspected, because transitions 15 and 241 give
+       stage 2 the same input. Not confirmed by a run.
+     - Open. The rows dnl and typ_dnl stand in signoff/pending.
+   * - Comparator threshold of 61.8 pA in one mismatch sample
+     - In the CI run of commit 3b73caf stage_mc reads the fold from the
+       output current's minimum on the extracted cell. Sample 3 reads
+       60 pA in both ramp directions and the other eleven 5.6 pA to
+       18.5 pA. The fold from the bypass currents gave at most 12.2 pA over
+       the same seeds on the schematic. A larger quiescent current of the
+       bypass pair together with the upper branch's copy error would move
+       the output's minimum away from the bypass pair's, but no run has
+       separated the two yet.
+     - Open. The row threshold_mismatch stands in signoff/pending.
    * - Untrimmed gain errors of stages 4 to 7 up to 14.5 % against 0.5 %
      - Over the 48 stage gains of the CI run of commit 7e202aa (stage_mc,
        12 samples at tt, schematic), the upper branch spreads by 6.0 %

@@ -146,17 +146,24 @@ Table 1 lists each finding, its fix and the test or run that covers it.
        then held 4 cycles; trim_mc runs that schedule.
      - trim_mc runs the controller's own schedule on bias, follower, stage 1,
        stage 2 and a load, and prints the array term and the residue apart.
-       In the CI run of commit ae46c25 the worst of 30 samples is 0.261 % (schematic). Held.
+       In the CI run of commit 3b73caf, with stages 1 and 2 extracted, the
+       worst of 30 samples is 0.241 %. Held.
    * - R13
      - serious
      - Start-up of 1.40 ms to 1.57 ms against 1 ms, and the wait began the
        searches on a moving bias.
      - A faster master, and a wait of the slowest start-up plus 25 %.
-     - startup at every corner. A follower drives nsink and start-up help
-       feeds vbn and vbp. Own startup runs settle in 637 us at tt, 472 us
-       at slow_cold and 838 us at fast_hot (schematic), and the CI run
-       judges the row at each corner. The wait is 35 cycles (1.07 ms),
-       838 us plus 25 %. Held on the schematic.
+     - startup at every corner. A follower drives nsink inside a loop on
+       iref, and start-up help feeds vbn and vbp. The bias_loop bench shows
+       the loop's phase margin at every corner (row bias_phase_margin,
+       at least 45 degrees). In the CI run of commit 3b73caf start-up
+       settles in 676 us at tt, 505 us at slow_cold and 882 us at fast_hot
+       (stages 1 to 3 extracted), within the 1000 us row but above the
+       plan's 550 us. The wait of 35 cycles (1.07 ms) was sized from the
+       earlier 838 us, and now stands only 21 % above the slowest start-up
+       instead of 25 %. The start-up row is held at the three CI corners,
+       the wait's margin is not. At the crossing fast_passive_high start-up takes
+       1555 us, which stands in signoff/pending.
    * - R14
      - serious
      - Whole CI of 70 minutes on 8 cores.
@@ -182,26 +189,33 @@ Table 1 lists each finding, its fix and the test or run that covers it.
        the loop near its cut-off further below, and the overload bench
        prints the recovery time.
      - The overload bench prints the time from 0.2 V below the range back
-       to within 1 LSB of code 8 at every corner, 114 us at slow_cold and
-       fast_hot in own runs (schematic). Held. The plan's aim of a
-       recovery within the step settling time (100 us) is not reached.
+       to within 1 LSB of code 8 at every corner, 114 us at tt, 111 us at
+       slow_cold and 118 us at fast_hot in the CI run of commit 3b73caf
+       (stages 1 to 3 extracted). Held. The plan's aim of a recovery
+       within the step settling time (100 us) is not reached.
    * - R18
      - serious
      - The read node is an RC, and a plain preset switch kicks and leaks.
      - 4-cycle hold, long-channel transmission-gate preset with half-size
        dummies.
      - The stage bench prints C, g, the kick and the decision times for
-       cmd_stage_trim and a stage-4 cmd_stage; decision_margin at least 2.
-       In the CI run of commit ae46c25 the least margin is 12.8 (schematic). Held on the schematic. The extracted node is not built.
+       cmd_stage_trim and a stage-4 cmd_stage, and decision_margin is judged
+       in cmd_stage_trim.toml. In the CI run of commit 3b73caf, with
+       cmd_stage_trim drawn and extracted, the summing node holds 64.3 fF
+       to 66.5 fF (row summing_node_c, at most 75 fF), the kick 0.17 mV to
+       0.32 mV and the least margin is 18.8. Held, on the drawn stage with
+       the other cells on the schematic.
    * - R19
      - serious
      - The budget did not explain the first cut's 0.75 LSB at tt.
      - Budget rebuilt, worst codes to be explained.
      - dc_sweep prints its six worst codes and the hysteresis at every
-       corner. In the CI run of commit 7e202aa the worst code reads
-       0.39 LSB at tt, 0.34 LSB at slow_cold and 0.48 LSB at fast_hot, and
-       doc/design_notes.rst (Table 3) gives the reading of each group.
-       Held on the schematic.
+       corner. On the schematic the CI run of commit 7e202aa read 0.39,
+       0.34 and 0.48 LSB, explained in doc/design_notes.rst (Table 3). With
+       stages 1 to 3 extracted the CI run of commit 3b73caf reads 1.03,
+       0.99 and 1.01 LSB, with erratic code widths at codes 240 to 251 and
+       14 to 16 whose cause is not confirmed. Not held with the drawn
+       stages.
    * - R20
      - serious
      - The CPU budget summed past 300 CPU-minutes before faults and model.
@@ -221,7 +235,7 @@ Table 1 lists each finding, its fix and the test or run that covers it.
        late turn-on.
      - Gradual ramp rate, follower regulating below the range.
      - dc_sweep at every corner with the inverse-distance rate, and the
-       follower regulating 0.1 V below the range. An own dc_sweep run at
-       slow_cold gave DNL 0.28 LSB with no missing code (schematic). The CI
-       run of commit 7e202aa meets DNL 0.5 LSB at every corner, with the
-       worst codes in doc/design_notes.rst (Table 3). Held on the schematic.
+       follower regulating 0.1 V below the range. The CI run of commit
+       7e202aa met DNL 0.5 LSB at every corner on the schematic. The rate
+       steps are gone, but with the drawn stages extracted DNL reads up to
+       1.03 LSB (R19). Held for the bench, not for the figure.

@@ -28,69 +28,114 @@ point for one cycle, then holds it four cycles before the read.
 
 Table 1 gives each row of the specification and the project's own rows with
 its figure at each corner. Every figure comes from the whole run of `.ci/run`
-on a fresh clone of commit 7e202aa
-(`signoff run signoff/cmd_adc.toml`, the comparator_threshold row from
-`signoff run signoff/cmd_stage_trim.toml`), on the schematic with estimated
-wire loads. No block is drawn or extracted yet, so the rows that the
-specification asks on extracted stages are met on the schematic only. Every
-row that is not met stands in signoff/pending with its figures.
+on a fresh clone of commit 3b73caf (`signoff run signoff/cmd_adc.toml`, and
+the three rows of the drawn stage from `signoff run
+signoff/cmd_stage_trim.toml`). Stages 1 to 3 are drawn and simulated as
+extracted, and the other cells are on the schematic with estimated wire
+loads. That run failed on the rows dnl, typ_dnl and threshold_mismatch,
+which now stand in signoff/pending with these figures. The commit that lists
+them has not had a whole CI run.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
-| typ_missing_codes (codes) | at most 0 | 0 |  |  | met on the schematic |
-| typ_dnl (LSB) | at most 0.9 | 0.389 |  |  | met on the schematic |
-| missing_codes (codes) | at most 0 | 0 | 0 | 0 | met on the schematic |
-| dnl (LSB) | at most 0.9 | 0.389 | 0.336 | 0.484 | met on the schematic |
-| dnl_tight (LSB, stretch) | at most 0.5 | 0.389 | 0.336 | 0.484 | met on the schematic |
-| ready (ms) | at most 6 | 5.565 | 5.565 | 5.566 | met on the schematic |
-| startup (us) | at most 1000 | 637 | 472 | 838 | met on the schematic |
-| step_settling (LSB) | at most 1 | 1 | 0 | 1 | met on the schematic, no margin at tt and fast_hot |
-| power (uW, at 37 C and 1.8 V) | at most 14 | 3.59 | 3.60 | 3.59 | met on the schematic |
-| noise (mV) | at most 0.78 | 0.239 | 0.290 |  | met on the schematic |
-| follower_phase_margin (deg) | at least 45 | 72.6 | 72.1 | 73.5 | met on the schematic |
-| overload_codes (codes, project row) | at most 0 | 0 | 0 | 0 | met on the schematic |
-| decision_noise (%, project row) | at most 0.09 | 0.029 | 0.028 | 0.030 | met on the schematic |
-| decision_margin (x, project row) | at least 2 | 20.0 | 23.7 | 18.3 | met on the schematic |
-| stage1_gain_error (%, worst of 30 samples) | at most 0.4 | 0.365 | | | met on the schematic |
+| typ_missing_codes (codes) | at most 0 | 0 |  |  | met, stages 1 to 3 extracted |
+| typ_dnl (LSB) | at most 0.9 | 1.030 |  |  | missed, pending |
+| missing_codes (codes) | at most 0 | 0 | 0 | 0 | met, stages 1 to 3 extracted |
+| dnl (LSB) | at most 0.9 | 1.030 | 0.987 | 1.007 | missed, pending |
+| dnl_tight (LSB, stretch) | at most 0.5 | 1.030 | 0.987 | 1.007 | missed, gates nothing |
+| ready (ms) | at most 6 | 5.565 | 5.565 | 5.566 | met, stages 1 to 3 extracted |
+| startup (us) | at most 1000 | 676 | 505 | 882 | met, stages 1 to 3 extracted |
+| step_settling (LSB) | at most 1 | 1 | 0 | 1 | met, stages 1 to 3 extracted, no margin at tt and fast_hot |
+| power (uW, at 37 C and 1.8 V) | at most 14 | 3.69 | 3.70 | 3.68 | met, stages 1 to 3 extracted |
+| noise (mV) | at most 0.78 | 0.240 | 0.291 |  | met, stages 1 to 3 extracted |
+| follower_phase_margin (deg) | at least 45 | 72.6 | 72.1 | see below | met, stages 1 to 3 extracted |
+| bias_phase_margin (deg, project row) | at least 45 | 70.7 | 66.6 | 72.4 | met, stages 1 to 3 extracted |
+| overload_codes (codes, project row) | at most 0 | 0 | 0 | 0 | met, stages 1 to 3 extracted |
+| decision_noise (%, project row) | at most 0.09 | 0.033 | see below | 0.034 | met, stages 1 to 3 extracted |
+| stage1_gain_error (%, worst of 30 samples) | at most 0.4 | 0.241 | | | met, stages 1 to 3 extracted |
+| threshold_mismatch (pA, 12 samples, project row) | at most 25 | 61.8 | | | missed, pending |
+| raw_gain_mismatch (%, 12 samples, project row) | at most 0.5 | 14.9 | | | missed, pending |
+| comparator_threshold (pA, cmd_stage_trim) | at most 25 | 1.81 | 1.45 | 2.20 | met on the mixed netlist, pending until every cell is drawn |
+| decision_margin (x, cmd_stage_trim, project row) | at least 2 | 19.8 | 23.7 | 18.8 | met on the mixed netlist, pending until every cell is drawn |
+| summing_node_c (fF, cmd_stage_trim, project row) | at most 75 | 64.4 | 64.3 | 66.5 | met on the mixed netlist, pending until every cell is drawn |
 | model_agreement, model_sndr | | | | | not built, pending |
 | logic_bench, logic_reset | at most 0 | 0 | | | met in Icarus |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built, pending |
-| threshold_mismatch (pA, 12 samples, project row) | at most 25 | 12.2 | | | met on the schematic |
-| raw_gain_mismatch (%, 12 samples, project row) | at most 0.5 | 14.5 | | | missed, pending |
-| comparator_threshold (pA, cmd_stage_trim) | at most 25 | | | | met on the schematic, layout pending |
 
-The run ended with SIGNOFF OPEN for cmd_adc and for cmd_stage_trim. Every
-failed item is on the pending list. The DC sweep's six worst codes are 128,
-31, 241, 250, 127 and 96 at tt, 250, 241, 242, 2, 6 and 64 at slow_cold,
-and 241, 240, 31, 128, 63 and 250 at fast_hot (doc/design_notes.rst).
+The DC sweep's worst codes lie at 240 to 251 and 14 to 16 at every corner
+(243 +1.03 LSB at tt, 243 +0.99 LSB at slow_cold, 244 +1.01 LSB at fast_hot),
+where each ramp alone shows erratic code widths. On the schematic the same
+chain read 0.23 LSB to 0.39 LSB in own dc_sweep runs. doc/design_notes.rst
+(Table 1) gives what is known of the cause.
 
 The overload bench holds codes 0 and 255 with the input 0.2 V beyond each
 end of the range. In the same run x clamped at 1.09 R to 1.10 R above the
-range, the supply power was 3.5 uW to 4.1 uW below the range and 9.7 uW at
-slow_cold, 13.2 uW at tt and 13.8 uW at fast_hot above it, and the code
-came back from 0.2 V below the range to within 1 LSB of code 8 in 113 us at
-tt, 113 us at slow_cold and 117 us at fast_hot. The follower keeps
+range, the supply power was 3.7 uW to 4.2 uW below the range and 9.8 uW at
+slow_cold, 13.4 uW at tt and 13.9 uW at fast_hot above it, and the code
+came back from 0.2 V below the range to within 1 LSB of code 8 in 114 us at
+tt, 111 us at slow_cold and 118 us at fast_hot. The follower keeps
 regulating for about 0.1 V below the range, and a gate clamp holds its loop
 near the cut-off further below, so the recovery is set by the gate slewing
 about 0.25 V.
 
+Each stage's mirror diode carries a standing R/16 from a sink unit, and two
+units take its doubled copy off the output, so the mirror stays fast near
+every fold. The step bench reads 1 LSB 100 us after the step at tt and
+fast_hot and 0 LSB at slow_cold, settling within 1.5 LSB in 69 us to 97 us.
+
 The stage bench decides a 31 pA overdrive from either previous state with
-the preset acting. In own runs of the stage bench at the three corners
-(schematic) the summing node of cmd_stage_trim held 71 fF to 74 fF and
-0.62 nS to 0.68 nS at the trip point, the preset's release kick was 0.02 mV
-to 0.17 mV, and the slowest decision took 7.8 us against the 122 us hold.
+the preset acting. In the same run, on the extracted cmd_stage_trim, the
+summing node held 64.3 fF to 66.5 fF at the trip point, the preset's release
+kick was 0.17 mV to 0.32 mV, and the slowest decision took 6.5 us against
+the 122 us hold.
 
-The mismatch run stage_mc (12 fixed-seed samples at tt) holds the comparator
-threshold within 25 pA, but the untrimmed gains of stages 4 to 7 miss their
-0.5 % budget, because the upper-branch excess diode and its copy are single
-small devices (doc/design_notes.rst). That row stands in signoff/pending.
+The mismatch run stage_mc (12 fixed-seed samples at tt) now reads the fold
+from the output current of the extracted cmd_stage_trim. One sample reads a
+threshold of 61.8 pA and the other eleven at most 18.5 pA. The untrimmed
+gains of stages 4 to 7 miss their 0.5 % budget by far, because the upper
+branch inverts its excess through a weak-inversion NMOS diode and copy of
+4 um2 each (doc/design_notes.rst). Both rows stand in signoff/pending.
 
-The DC sweep ramps at 20 us per LSB plus 128 us per LSB divided by the
+The DC sweep ramps at 20 us per LSB plus 64 us per LSB divided by the
 distance in LSB from each fold of stages 1 to 3, weighted by that stage's
 current, so the chain's lag in LSB changes gradually from code to code. It
 runs with the stored trims held static, in two segments side by side, each
 held 1 ms at its start, and prints its six worst codes, the hysteresis
 between its ramps and Vds - Vdsat of every conducting transistor stack.
+
+### 1.1 The drawn stage
+
+cmd_stage_trim, the cell of stages 1 to 3, is drawn by one gdstk script,
+layout/cmd_stage_trim.py, and `make layout` builds its GDS under build/gds.
+The script places thirteen sink strips of 24 gates in one array, with the
+eight R/16 units in common-centroid order, the standing-current unit at the
+centre, its two copies at the ends and a dummy strip at each end. Each unit's
+steering switches sit beside its own strip. The mirror's diode, output, trim
+and half-LSB units lie interdigitated in one row with dummies at both ends,
+the cascodes and leg switches in the row above, and the comparator with its
+ABBA input pair in the summing row with every device on yin. Guard rings
+surround each group, and the bypass PMOS has its own n-well on yin.
+
+Table 2 gives the sign-off of the drawn cell in the CI run of Table 1
+(`signoff run signoff/cmd_stage_trim.toml`).
+
+| check | result |
+|---|---|
+| Magic DRC, full rules | no error |
+| KLayout DRC, kit deck | no error |
+| LVS, netgen | 466 devices and 29 ports match |
+| extraction | capacitance only, 3090 fF of wiring |
+| area | 86,792 um2 |
+| planted layout fault (missing drain contacts of unit u3) | caught by LVS |
+
+Every bench of both configurations simulates the three trimmed stages as
+extracted, with the other cells on the schematic. cmd_stage_trim.toml judges
+its rows with the same mixed netlist, and signoff counts those rows as met
+only once every cell of the stage bench is drawn, so they stand in
+signoff/pending with their figures. `make layout-png` draws the picture below
+with tools/plot_layout.py.
+
+![cmd_stage_trim layout](doc/cmd_stage_trim_layout.png)
 
 ## 2. Use
 
@@ -110,9 +155,9 @@ wall and CPU minutes at the end. The run of Table 1 took 38 minutes on 8
 cores and 302.5 CPU-minutes. The wall time meets the limit of 45 minutes.
 The CPU time misses the aim of 240 CPU-minutes, so a 2-core machine would
 need about 150 minutes. Each calibration costs 11 to 13 CPU-minutes and
-each DC sweep 26 to 31 (Table 2).
+each DC sweep 26 to 31 (Table 3).
 
-Table 2 gives the CPU minutes of each command bench at each corner in that
+Table 3 gives the CPU minutes of each command bench at each corner in that
 run, as each bench printed it (`python3 tools/cpu_table.py
 build/signoff/cmd_adc`). Benches that print no figure show a dash. The power
 bench runs at 37 C and 1.8 V under each corner's process, in folders that
