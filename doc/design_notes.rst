@@ -442,6 +442,15 @@ Table 2 lists each failure met in the benches and the simulator.
      - The three rows of cmd_stage_trim stand in signoff/pending until
        cmd_bias, cmd_stage and cmd_stage_last are drawn, and their
        ROW/schematic items gate CI.
+   * - follower_loop found no loop at fast_hot
+     - In the CI run of commit 3b73caf, and again in an own rerun, the
+       operating point at the bottom of the range came out of gmin stepping
+       with the follower cut off and its gate held by the clamp at 1.37 V,
+       so x read 1.5 pA against the 3.1 nA target and the loop gain was
+       0.0005. The start-up timer of the bias bank was high, so the bias was
+       not the cause. The same bench gave 73.5 degrees in the CI run of
+       commit 7e202aa, before the bias bank's compensation changed.
+     - Open. The row follower_phase_margin stands in signoff/pending.
    * - Codes 1 to 85 placed at the start of a ramp
      - The segment began at its operating point, whose comparator state read
        code 85 for the first samples (own dc_sweep run at tt, schematic).

@@ -32,9 +32,9 @@ on a fresh clone of commit 3b73caf (`signoff run signoff/cmd_adc.toml`, and
 the three rows of the drawn stage from `signoff run
 signoff/cmd_stage_trim.toml`). Stages 1 to 3 are drawn and simulated as
 extracted, and the other cells are on the schematic with estimated wire
-loads. That run failed on the rows dnl, typ_dnl and threshold_mismatch,
-which now stand in signoff/pending with these figures. The commit that lists
-them has not had a whole CI run.
+loads. That run failed on the rows dnl, typ_dnl, threshold_mismatch and
+follower_phase_margin, which now stand in signoff/pending with these
+figures. The commit that lists them has not had a whole CI run.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -48,7 +48,7 @@ them has not had a whole CI run.
 | step_settling (LSB) | at most 1 | 1 | 0 | 1 | met, stages 1 to 3 extracted, no margin at tt and fast_hot |
 | power (uW, at 37 C and 1.8 V) | at most 14 | 3.69 | 3.70 | 3.68 | met, stages 1 to 3 extracted |
 | noise (mV) | at most 0.78 | 0.240 | 0.291 |  | met, stages 1 to 3 extracted |
-| follower_phase_margin (deg) | at least 45 | 72.6 | 72.1 | see below | met, stages 1 to 3 extracted |
+| follower_phase_margin (deg) | at least 45 | 72.6 | 72.1 | no loop found | missed at fast_hot by a false operating point of the bench, pending |
 | bias_phase_margin (deg, project row) | at least 45 | 70.7 | 66.6 | 72.4 | met, stages 1 to 3 extracted |
 | overload_codes (codes, project row) | at most 0 | 0 | 0 | 0 | met, stages 1 to 3 extracted |
 | decision_noise (%, project row) | at most 0.09 | 0.033 | see below | 0.034 | met, stages 1 to 3 extracted |
