@@ -169,9 +169,11 @@ Table 1 lists each finding, its fix and the test or run that covers it.
      - Whole CI of 70 minutes on 8 cores.
      - Calibration on the smallest circuit, then static trims with no clock.
      - .ci/run prints its wall and CPU minutes, and the README keeps each
-       bench's CPU minutes. The CI run of commit 7e202aa took 38 minutes
-       and 302.5 CPU-minutes on 8 cores. Held against 45 minutes, not held
-       against the aim of 240 CPU-minutes.
+       bench's CPU minutes. The CI run of commit 7e202aa, all on the
+       schematic, took 38 minutes and 302.5 CPU-minutes on 8 cores. The CI
+       run of commit 3b73caf, with stages 1 to 3 extracted, was still
+       running after 78 minutes, because each calibration grew to 18 to 25
+       CPU-minutes and each DC sweep to 39 to 46. Not held.
    * - R15
      - moderate
      - No macro top netlist.

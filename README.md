@@ -151,35 +151,39 @@ make test
 ```
 
 CI runs `.ci/run`, which calls `make setup` and `make test` and prints its
-wall and CPU minutes at the end. The run of Table 1 took 38 minutes on 8
-cores and 302.5 CPU-minutes. The wall time meets the limit of 45 minutes.
-The CPU time misses the aim of 240 CPU-minutes, so a 2-core machine would
-need about 150 minutes. Each calibration costs 11 to 13 CPU-minutes and
-each DC sweep 26 to 31 (Table 3).
+wall and CPU minutes at the end. The run of Table 1 was still running after
+78 minutes on 8 cores when these records were written, past the limit of 45
+minutes, and its last bench, decision_noise at slow_cold, had taken 27
+CPU-minutes against 2.8 in the run of commit 7e202aa. The CI run of commit
+7e202aa, all on the schematic, took 38 minutes and 302.5 CPU-minutes. With
+stages 1 to 3 extracted, each calibration costs 18 to 25 CPU-minutes and
+each DC sweep 39 to 46 (Table 3), so the aim of 240 CPU-minutes and the
+45-minute limit are both missed.
 
-Table 3 gives the CPU minutes of each command bench at each corner in that
-run, as each bench printed it (`python3 tools/cpu_table.py
-build/signoff/cmd_adc`). Benches that print no figure show a dash. The power
-bench runs at 37 C and 1.8 V under each corner's process, in folders that
-the tool does not read, and printed 12.0, 12.0 and 11.2 CPU-minutes.
+Table 3 gives the CPU minutes of each command bench at each corner in the
+run of Table 1, as each bench printed it (`python3 tools/cpu_table.py
+build/signoff/cmd_adc`). Benches that print no figure show a dash, and
+decision_noise at slow_cold had not ended. The power bench runs at 37 C and
+1.8 V under each corner's process, in folders that the tool does not read,
+and printed 20.8, 17.7 and 25.1 CPU-minutes.
 
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| dc_sweep | 26.4 | 30.9 | 30.7 |
-| decision_noise | 2.5 | 2.8 | 2.5 |
+| bias_loop | - | - | - |
+| dc_sweep | 39.3 | 44.9 | 45.5 |
+| decision_noise | 3.2 | not ended | 4.6 |
 | follower_loop | - | - | - |
 | logic_bench | - |  |  |
 | logic_reset | - |  |  |
-| noise | 0.9 | 1.3 |  |
-| overload | 4.7 | 4.1 | 4.0 |
+| noise | 1.2 | 11.7 |  |
+| overload | 5.4 | 6.8 | 6.0 |
 | power |  |  |  |
-| powerup | 12.4 | 11.4 | 13.0 |
-| stage | - | - | - |
+| powerup | 17.9 | 17.7 | 25.4 |
 | stage_mc | - |  |  |
 | startup | - | - | - |
-| step | 11.4 | 10.5 | 12.4 |
+| step | 20.1 | 16.7 | 20.8 |
 | trim_mc | - |  |  |
-| total printed | 181.9 | | |
+| total printed | 287.2 | | |
 
 A third command runs the crossing corners of crossings/cmd_crossings.toml,
 which CI does not run. It runs the startup, follower_loop, bias_loop and
