@@ -451,6 +451,13 @@ Table 2 lists each failure met in the benches and the simulator.
        not the cause. The same bench gave 73.5 degrees in the CI run of
        commit 7e202aa, before the bias bank's compensation changed.
      - Open. The row follower_phase_margin stands in signoff/pending.
+   * - decision_noise and noise slow at slow_cold with the drawn stages
+     - In the CI run of commit 3b73caf, noise took 11.7 CPU-minutes at
+       slow_cold against 1.2 at tt, and decision_noise at slow_cold ran
+       into its 30-minute time-out, against 2.8 CPU-minutes on the
+       schematic. Both run operating points and .noise on the chain with
+       the extracted stages. Which step of the run is slow is not known.
+     - Open. The row decision_noise stands in signoff/pending.
    * - Codes 1 to 85 placed at the start of a ramp
      - The segment began at its operating point, whose comparator state read
        code 85 for the first samples (own dc_sweep run at tt, schematic).

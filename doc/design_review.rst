@@ -171,9 +171,9 @@ Table 1 lists each finding, its fix and the test or run that covers it.
      - .ci/run prints its wall and CPU minutes, and the README keeps each
        bench's CPU minutes. The CI run of commit 7e202aa, all on the
        schematic, took 38 minutes and 302.5 CPU-minutes on 8 cores. The CI
-       run of commit 3b73caf, with stages 1 to 3 extracted, was still
-       running after 78 minutes, because each calibration grew to 18 to 25
-       CPU-minutes and each DC sweep to 39 to 46. Not held.
+       run of commit 3b73caf, with stages 1 to 3 extracted, took 81
+       minutes and 448.1 CPU-minutes, because each calibration grew to 18
+       to 25 CPU-minutes and each DC sweep to 39 to 46. Not held.
    * - R15
      - moderate
      - No macro top netlist.

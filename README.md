@@ -32,9 +32,9 @@ on a fresh clone of commit 3b73caf (`signoff run signoff/cmd_adc.toml`, and
 the three rows of the drawn stage from `signoff run
 signoff/cmd_stage_trim.toml`). Stages 1 to 3 are drawn and simulated as
 extracted, and the other cells are on the schematic with estimated wire
-loads. That run failed on the rows dnl, typ_dnl, threshold_mismatch and
-follower_phase_margin, which now stand in signoff/pending with these
-figures. The commit that lists them has not had a whole CI run.
+loads. That run failed on the rows dnl, typ_dnl, threshold_mismatch,
+follower_phase_margin and decision_noise, which now stand in signoff/pending
+with these figures. The commit that lists them has not had a whole CI run.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -51,7 +51,7 @@ figures. The commit that lists them has not had a whole CI run.
 | follower_phase_margin (deg) | at least 45 | 72.6 | 72.1 | no loop found | missed at fast_hot by a false operating point of the bench, pending |
 | bias_phase_margin (deg, project row) | at least 45 | 70.7 | 66.6 | 72.4 | met, stages 1 to 3 extracted |
 | overload_codes (codes, project row) | at most 0 | 0 | 0 | 0 | met, stages 1 to 3 extracted |
-| decision_noise (%, project row) | at most 0.09 | 0.033 | see below | 0.034 | met, stages 1 to 3 extracted |
+| decision_noise (%, project row) | at most 0.09 | 0.033 | timed out | 0.034 | not measured at slow_cold, pending |
 | stage1_gain_error (%, worst of 30 samples) | at most 0.4 | 0.241 | | | met, stages 1 to 3 extracted |
 | threshold_mismatch (pA, 12 samples, project row) | at most 25 | 61.8 | | | missed, pending |
 | raw_gain_mismatch (%, 12 samples, project row) | at most 0.5 | 14.9 | | | missed, pending |
@@ -151,10 +151,10 @@ make test
 ```
 
 CI runs `.ci/run`, which calls `make setup` and `make test` and prints its
-wall and CPU minutes at the end. The run of Table 1 was still running after
-78 minutes on 8 cores when these records were written, past the limit of 45
-minutes, and its last bench, decision_noise at slow_cold, had taken 27
-CPU-minutes against 2.8 in the run of commit 7e202aa. The CI run of commit
+wall and CPU minutes at the end. The run of Table 1 took 81 minutes on 8
+cores and 448.1 CPU-minutes, past the limit of 45 minutes, and exited with a
+failure. Its last bench, decision_noise at slow_cold, ran into its 30-minute
+time-out against 2.8 CPU-minutes in the run of commit 7e202aa. The CI run of commit
 7e202aa, all on the schematic, took 38 minutes and 302.5 CPU-minutes. With
 stages 1 to 3 extracted, each calibration costs 18 to 25 CPU-minutes and
 each DC sweep 39 to 46 (Table 3), so the aim of 240 CPU-minutes and the
@@ -163,7 +163,7 @@ each DC sweep 39 to 46 (Table 3), so the aim of 240 CPU-minutes and the
 Table 3 gives the CPU minutes of each command bench at each corner in the
 run of Table 1, as each bench printed it (`python3 tools/cpu_table.py
 build/signoff/cmd_adc`). Benches that print no figure show a dash, and
-decision_noise at slow_cold had not ended. The power bench runs at 37 C and
+decision_noise at slow_cold timed out. The power bench runs at 37 C and
 1.8 V under each corner's process, in folders that the tool does not read,
 and printed 20.8, 17.7 and 25.1 CPU-minutes.
 
@@ -171,7 +171,7 @@ and printed 20.8, 17.7 and 25.1 CPU-minutes.
 |---|---|---|---|
 | bias_loop | - | - | - |
 | dc_sweep | 39.3 | 44.9 | 45.5 |
-| decision_noise | 3.2 | not ended | 4.6 |
+| decision_noise | 3.2 | timed out | 4.6 |
 | follower_loop | - | - | - |
 | logic_bench | - |  |  |
 | logic_reset | - |  |  |
