@@ -29,7 +29,7 @@ from pathlib import Path
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import board                                                         # noqa: E402
-from follower_loop import BenchError, loop_gain, phase_margin, subcircuit  # noqa: E402
+from follower_loop import BenchError, cut_loop, loop_gain, phase_margin, subcircuit  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -84,17 +84,7 @@ def gain_margin(frequencies, gains):
 
 def loop_copy(cell):
     """cmd_bias with the follower gates cut from iref and the injectors placed."""
-    if re.search(r"(?i)\biref_load\b", cell):
-        raise BenchError("cmd_bias already uses the net iref_load")
-    text = re.sub(r"(?im)^\.subckt\s+cmd_bias\b", ".subckt cmd_bias_loop", cell)
-    for device in LOOP_GATES:
-        pattern = rf"(?im)^({device}\s+\S+\s+)iref(\s)"
-        text, count = re.subn(pattern, r"\1iref_load\2", text)
-        if count != 1:
-            raise BenchError(f"cmd_bias has no single {device} gated by iref")
-    injectors = ("vloop_inject iref_load iref dc 0 ac {va}\n"
-                 "iloop_inject 0 iref dc 0 ac {ia}\n")
-    return re.sub(r"(?im)^\.ends\b.*$", injectors + ".ends cmd_bias_loop", text)
+    return cut_loop(cell, "cmd_bias", "iref", LOOP_GATES)
 
 
 def core_copy(core):

@@ -87,17 +87,26 @@ def subcircuit(netlist, name):
     return found.group(0) if found else None
 
 
+def cut_loop(cell, name, net, gates):
+    """Copy of subcircuit name, renamed name_loop, whose devices in gates
+    take their gate from net_load instead of net, with the two injectors
+    placed between net and net_load."""
+    if re.search(rf"(?i)\b{net}_load\b", cell):
+        raise BenchError(f"{name} already uses the net {net}_load")
+    text = re.sub(rf"(?im)^\.subckt\s+{name}\b", f".subckt {name}_loop", cell)
+    for device in gates:
+        pattern = rf"(?im)^({device}\s+\S+\s+){net}(\s)"
+        text, count = re.subn(pattern, rf"\g<1>{net}_load\2", text)
+        if count != 1:
+            raise BenchError(f"{name} has no single {device} on net {net}")
+    injectors = (f"vloop_inject {net}_load {net} dc 0 ac {{va}}\n"
+                 f"iloop_inject 0 {net} dc 0 ac {{ia}}\n")
+    return re.sub(r"(?im)^\.ends\b.*$", injectors + f".ends {name}_loop", text)
+
+
 def loop_copy(cell):
     """cmd_input with the shunt gate cut and the two injectors placed."""
-    text = re.sub(r"(?im)^\.subckt\s+cmd_input\b", ".subckt cmd_input_loop", cell)
-    for device in LOOP_GATES:
-        pattern = rf"(?im)^({device}\s+\S+\s+)gate(\s)"
-        text, count = re.subn(pattern, r"\1gate_load\2", text)
-        if count != 1:
-            raise BenchError(f"cmd_input has no single {device} on net gate")
-    injectors = ("vloop_inject gate_load gate dc 0 ac {va}\n"
-                 "iloop_inject 0 gate dc 0 ac {ia}\n")
-    return re.sub(r"(?im)^\.ends\b.*$", injectors + ".ends cmd_input_loop", text)
+    return cut_loop(cell, "cmd_input", "gate", LOOP_GATES)
 
 
 def bias_lines(netlist):

@@ -18,17 +18,21 @@ import klayout.lay as lay
 
 WIDTH_PX = 1400
 MARGIN   = 0.02   # of the cell's width, each side
-PROPERTIES = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+PROPERTIES = "sky130A/libs.tech/klayout/tech/sky130A.lyp"   # under $PDK_ROOT
 
 
 def main():
     if len(sys.argv) != 3:
         sys.exit(__doc__)
     source, target = sys.argv[1:]
+    if "PDK_ROOT" not in os.environ:
+        sys.exit("plot_layout: PDK_ROOT is not set")
+    properties = os.path.join(os.environ["PDK_ROOT"], PROPERTIES)
+    if not os.path.exists(properties):
+        sys.exit(f"plot_layout: no layer properties at {properties}")
     view = lay.LayoutView()
     view.load_layout(source, True)
-    if os.path.exists(PROPERTIES):
-        view.load_layer_props(PROPERTIES)
+    view.load_layer_props(properties)
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "false")
