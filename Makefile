@@ -132,13 +132,13 @@ define run_deck
 	@grep -Eq '^ready_ms = [0-9]' build/logic/$(2).log
 endef
 
-# Expect the deck's codes, six presets a line, and ready 176 edges after por_n
+# Expect the deck's codes, six presets a line, and ready 178 edges after por_n
 SMOKE_EXPECTED = trim1 = 27|trim2 = 40|trim3 = 13|preset_pulses2 = 6|preset_pulses3 = 6|preset_pulses4 = 6
 
 cosim-smoke: rtl
 	$(call run_deck,benches/logic/cosim_smoke.sp,cosim_smoke)
 	@test $$(grep -cxE '$(SMOKE_EXPECTED)' build/logic/cosim_smoke.log) -eq 6
-	@awk '/^ready_ms = / { found = 1; ok = ($$3 > 5.32 && $$3 < 5.36) } \
+	@awk '/^ready_ms = / { found = 1; ok = ($$3 > 5.38 && $$3 < 5.42) } \
 	    END { exit !(found && ok) }' build/logic/cosim_smoke.log
 
 clean:

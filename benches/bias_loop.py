@@ -194,6 +194,7 @@ def main():
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    board.print_cpu()
     return 0
 
 

@@ -382,7 +382,10 @@ def print_bits(prefix):
 
 CLOCK_HZ   = 32768
 CLOCK_OHM  = 1e3
-CLOCK_EDGE = 100e-9
+CLOCK_EDGE = 1e-6
+# Clock and reset reach only bridge thresholds, so their edges are slow: ngspice
+# restarts from a tenth of an edge after each breakpoint, and 1 us edges cost
+# fewer steps than 100 ns ones with the same codes.
 LOGIC_PINS = (["ready", "cal"] + [f"preset{n}" for n in (4, 3, 2)]
               + [f"steer{u}" for u in range(7, -1, -1)]
               + [f"half{k}" for k in (3, 2, 1)]
@@ -434,7 +437,7 @@ def cosim_logic(corner):
 
 def logic_board(corner, vin, release, supply=None, signal=None, core=None):
     """Bench around cmd_core with the controller acting: clock and reset
-    through 1 kOhm with 100 ns edges, por_n released at time release."""
+    through 1 kOhm with 1 us edges, por_n released at time release."""
     text = board(corner, vin, reset_levels(), core=core, signal=signal)
     kept = []
     for line in text.splitlines():
@@ -477,32 +480,39 @@ SUPPLY_RAMP = 10e-6
 CROSSING_V  = 1.6
 RESET_DELAY = 0.2e-3
 READY_LIMIT = 6.5e-3
-POWERUP_STEP = 2e-6
+POWERUP_STEP = 5e-6
 
 
-def calibrate(corner, core=None, vin=0.8):
-    """Power-up and the controller's own calibration in d_cosim: the supply
-    ramps from 0 in 10 us, por_n rises 0.2 ms after the supply crosses 1.6 V,
-    and the run stops when ready rises. Runs on the calibration circuit
-    unless core is given. Returns the stored codes by stage and the ready
-    time from the crossing.
+def calibrate(corner, core=None, vin=0.8, from_supply=True):
+    """The controller's own calibration in d_cosim: por_n rises 0.2 ms after
+    the start, and the run stops when ready rises. Runs on the calibration
+    circuit unless core is given. Returns the stored codes by stage and the
+    ready time from the start.
+
+    With from_supply the supply ramps from 0 in 10 us and the start is its
+    crossing of 1.6 V. Otherwise the run starts from the operating point at
+    full supply with por_n low, which spares the power-up transient (three
+    quarters of a calibration's CPU time). If that operating point is a
+    false state, the bias starts up during the reset delay and the
+    controller's wait, as at power-up.
 
     Benches that need trims call this first and then run with the codes
-    held static, because once ready is high nothing moves them. Starting
-    from the supply ramp also spares the whole-chain operating point, which
-    needs minutes of gmin stepping."""
-    if corner.vdd <= CROSSING_V:
-        sys.exit("board: the corner's supply does not reach the crossing level")
-    crossing = SUPPLY_RAMP * CROSSING_V / corner.vdd
-    supply = f"pwl(0 0 {SUPPLY_RAMP} {corner.vdd})"
-    text = f"""* power-up and calibration with the controller acting
+    held static, because once ready is high nothing moves them."""
+    if from_supply:
+        if corner.vdd <= CROSSING_V:
+            sys.exit("board: the corner's supply does not reach the crossing level")
+        crossing = SUPPLY_RAMP * CROSSING_V / corner.vdd
+        supply, start = f"pwl(0 0 {SUPPLY_RAMP} {corner.vdd})", "uic"
+    else:
+        crossing, supply, start = 0.0, None, ""
+    text = f"""* calibration with the controller acting
 {includes(corner)}
 {logic_board(corner, vin, crossing + RESET_DELAY, supply=supply, core=core or calibration_chain())}
 .options gmin=1e-15 klu
 .control
 save v(vdd) v(ready) {" ".join(f"v(trim{s}_{b})" for s in (1, 2, 3) for b in range(6))}
 stop when v(ready) > {corner.vdd / 2}
-tran {POWERUP_STEP} {READY_LIMIT} uic
+tran {POWERUP_STEP} {READY_LIMIT} {start}
 let ready_at = time[length(time) - 1]
 echo "ready_at_s = $&ready_at"
 let ready_level = v(ready)[length(time) - 1]

@@ -2,12 +2,12 @@
 # ==============================================================================
 # dc_sweep.py : calibrated transfer, missing codes and DNL
 # ==============================================================================
-"""Lets the controller calibrate in d_cosim on the calibration circuit, then
-ramps the input of the whole chain slowly up and back down with the stored
-trims held static by kit buffers, with no clock and no co-simulation.
-Transition levels are the mean of the rising and falling ramps, which
-cancels the chain's first-order lag; the hysteresis between the two is
-printed. DNL uses the end-point LSB over the 254 inner codes.
+"""Lets the controller calibrate in d_cosim on the calibration circuit from its
+operating point, then ramps the input of the whole chain slowly up and back
+down with the stored trims held static by kit buffers, with no clock and no
+co-simulation. Transition levels are the mean of the rising and falling
+ramps, which cancels the chain's first-order lag; the hysteresis between the
+two is printed. DNL uses the end-point LSB over the 254 inner codes.
 
 Near a fold of stage n the mirrors of stages 1 to n carry little current
 and follow slowly, with a lag that grows as the inverse of the distance from
@@ -39,6 +39,8 @@ FOLD_TIME   = 64e-6
 FOLD_STAGES = 3
 NEAREST_LSB = 0.5
 KNOT_LSB    = 0.25
+KNOT_MAX    = 2.0
+RATE_STEP   = 0.02
 LEAD_LSB    = 4
 BOTTOM_LSB  = 16
 CUT_LSB     = 8
@@ -97,16 +99,35 @@ def lsb_time(position):
     return time
 
 
+def piece_width(position, last):
+    """Width in LSB of the ramp piece from position: KNOT_LSB, doubled up to
+    KNOT_MAX while the rate stays within RATE_STEP across the piece.
+
+    Every knot is a breakpoint after which ngspice restarts from a short
+    step, so far from the folds, where the rate hardly changes, the pieces
+    are long."""
+    width = KNOT_LSB
+    while width * 2 <= KNOT_MAX and position + 2 * width <= last:
+        here = lsb_time(position)
+        across = [lsb_time(position + 2 * width * f) for f in (0.25, 0.5, 0.75, 1.0)]
+        if max(abs(t - here) for t in across) > RATE_STEP * here:
+            break
+        width *= 2
+    if last - position - width < KNOT_LSB / 2:
+        width = last - position
+    return width
+
+
 def ramp_knots(start, stop, low, lsb):
-    """(time, input) corners of the rising ramp from start to stop, a knot
-    every KNOT_LSB, each piece taking the time of its middle."""
-    first, last = (start - low) / lsb, (stop - low) / lsb
-    count = max(1, round((last - first) / KNOT_LSB))
-    width = (last - first) / count
+    """(time, input) corners of the rising ramp from start to stop, each
+    piece taking the time of its middle."""
+    position, last = (start - low) / lsb, (stop - low) / lsb
     knots, time = [(0.0, start)], 0.0
-    for k in range(count):
-        time += width * lsb_time(first + (k + 0.5) * width)
-        knots.append((time, low + (first + (k + 1) * width) * lsb))
+    while position < last - 1e-9:
+        width = piece_width(position, last)
+        time += width * lsb_time(position + width / 2)
+        position += width
+        knots.append((time, low + position * lsb))
     return knots
 
 
@@ -182,7 +203,8 @@ def short(name):
 
 def segment_levels(corner, path, corners, owned):
     """Rising and falling levels of the transitions a segment owns, the codes
-    each ramp reached, and the x-line samples of the rising ramp."""
+    each ramp reached, the x-line samples of the rising ramp, and the wider
+    of the two ramps' toggling bands at each transition."""
     columns = measure.read_table(path, 9)
     times = columns[0]
     inputs = [input_at(corners, t) for t in times]
@@ -192,6 +214,9 @@ def segment_levels(corner, path, corners, owned):
     top = corners[len(corners) // 2][0]
     rising, seen_up = measure.ramp_levels(times, inputs, words, corners[0][0], top, False)
     falling, seen_down = measure.ramp_levels(times, inputs, words, top, corners[-1][0], True)
+    bands = [max(a, b) for a, b in
+             zip(measure.ramp_bands(times, inputs, words, corners[0][0], top, False),
+                 measure.ramp_bands(times, inputs, words, top, corners[-1][0], True))]
     x_line = [(inputs[i], columns[9][i]) for i in range(len(times))
               if corners[0][0] <= times[i] <= top]
     # A level at either end of its ramp means the code was already past it
@@ -201,12 +226,12 @@ def segment_levels(corner, path, corners, owned):
             if not corners[0][1] < level < corners[len(corners) // 2][1]:
                 raise ValueError(f"transition {k} lies at an end of its ramp")
     return ({k: rising[k - 1] for k in owned}, {k: falling[k - 1] for k in owned},
-            set(seen_up), set(seen_down), x_line)
+            set(seen_up), set(seen_down), x_line, {k: bands[k - 1] for k in owned})
 
 
 def main():
     corner = board.Corner()
-    codes, _ = board.calibrate(corner)
+    codes, _ = board.calibrate(corner, from_supply=False)
     low, high = follower_range(corner)
     lsb = (high - low) / 256
 
@@ -227,12 +252,13 @@ def main():
         first = cut + 1
     logs = board.run_all(corner, decks, minutes=80)
 
-    rising, falling, seen_up, seen_down, x_line = {}, {}, set(), set(), []
+    rising, falling, seen_up, seen_down, x_line, bands = {}, {}, set(), set(), [], {}
     for name, (corners, owned) in plans.items():
-        up, down, reached_up, reached_down, samples = segment_levels(
+        up, down, reached_up, reached_down, samples, toggles = segment_levels(
             corner, os.path.join(corner.folder, name, "ramp.dat"), corners, owned)
         rising.update(up)
         falling.update(down)
+        bands.update(toggles)
         seen_up |= reached_up
         seen_down |= reached_down
         x_line += samples
@@ -256,6 +282,9 @@ def main():
     print(f"lsb_mv = {(levels[-1] - levels[0]) / 254 * 1e3:.4f}")
     print(f"hysteresis_lsb = {max(hysteresis):.4f}")
     print(f"hysteresis_worst_code = {hysteresis.index(max(hysteresis)) + 1}")
+    widest = max(bands, key=bands.get)
+    print(f"toggle_band_lsb = {bands[widest] / lsb:.4f}")
+    print(f"toggle_band_code = {widest}")
     print(f"missing_codes = {len(missing)}")
     print(f"dnl_abs_max_lsb = {abs(errors[order[0]]):.4f}")
     print(f"dnl_worst_lsb = {errors[order[0]]:.4f}")

@@ -10,8 +10,16 @@ T = (Tv Ti - 1) / (Tv + Ti + 2). The cut sits between the folding device's drain
 (driver side) and the gates of the shunt device and the output mirror (load side).
 The operating point stays the closed-loop one because both injectors are 0 at DC.
 
+The input of each target comes from a swept transfer, read by walking from the
+point nearest mid-range towards the target, so each target is approached from
+inside the range as the circuit reaches it in operation. Solved point by point,
+the sweep can land on a false solution with kilovolts on the degeneration
+resistor, whose x may read anywhere. The walk fails on a point whose follower
+nodes lie beyond the rails, and each AC run fails unless its operating point
+holds x within 5 % of its target with the same nodes inside the rails.
+
 Run with --self-test to check the loop-gain arithmetic on a circuit with a known
-answer.
+answer. tests/test_follower_loop.py checks the walk and the operating-point check.
 """
 
 import cmath
@@ -21,6 +29,9 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import board  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # Settings
@@ -34,6 +45,9 @@ VIN_STEP    = 0.02
 AC_POINTS   = "dec 40 1 1e9"
 TOLERANCES  = ".option reltol=1e-6 abstol=1e-15 vntol=1e-9"
 LOOP_GATES  = ("xmp_shunt", "xmp_mirror_out")
+PROBES      = ("follow", "gate", "fold")
+RAIL_MARGIN = 0.2
+TARGET_TOL  = 0.05
 
 
 class BenchError(Exception):
@@ -146,6 +160,11 @@ def common(header, netlist_path, netlist):
             f"vsupply vdd 0 {{vdd}}\nvcal cal 0 0\n{bias_lines(netlist)}{load_lines()}")
 
 
+def probe_echo():
+    """Echo fields of the follower nodes that reveal a false solution."""
+    return " ".join(f"$&v(xdut.{node})" for node in PROBES)
+
+
 def sweep_deck(header, netlist_path, netlist):
     return f"""* follower transfer
 {common(header, netlist_path, netlist)}
@@ -156,7 +175,7 @@ let vin_now = {VIN_START}
 while vin_now < {VIN_STOP + VIN_STEP / 2}
   alter vin dc = vin_now
   op
-  echo "POINT $&vin_now $&i(vmeter)"
+  echo "POINT $&vin_now $&i(vmeter) {probe_echo()}"
   let vin_now = vin_now + {VIN_STEP}
 end
 .endc
@@ -173,7 +192,7 @@ vin vin 0 {vin:.6f}
 xdut vdd 0 vin xout ibias cal cmd_input_loop
 .control
 op
-echo "CURRENT $&i(vmeter)"
+echo "OPERATING $&i(vmeter) {probe_echo()}"
 ac {AC_POINTS}
 wrdata {name}_voltage.dat v(xdut.gate) v(xdut.gate_load)
 alterparam va=0
@@ -212,15 +231,65 @@ def read_columns(path):
     return rows
 
 
-def input_for(points, target):
-    """vin where x first reaches target, by linear interpolation."""
-    for (v0, x0), (v1, x1) in zip(points, points[1:]):
-        if x0 < target <= x1:
+def false_node(nodes, vdd):
+    """(name, voltage) of the first follower node beyond the rails, or None."""
+    for name, voltage in zip(PROBES, nodes):
+        if not -RAIL_MARGIN <= voltage <= vdd + RAIL_MARGIN:
+            return name, voltage
+    return None
+
+
+def parse_line(line, tag):
+    """(x, node voltages) or (vin, x, node voltages) from one echo line."""
+    fields = line.split()
+    if not fields or fields[0] != tag or len(fields) != len(PROBES) + (3 if tag == "POINT" else 2):
+        raise BenchError(f"garbled {tag} line: {line!r}")
+    try:
+        values = [float(field) for field in fields[1:]]
+    except ValueError:
+        raise BenchError(f"garbled {tag} line: {line!r}") from None
+    if any(math.isnan(value) for value in values):
+        raise BenchError(f"{tag} line holds nan: {line!r}")
+    count = len(values) - len(PROBES)
+    return (*values[:count], tuple(values[count:]))
+
+
+def input_for(points, target, vdd):
+    """vin where x reaches target, by linear interpolation.
+
+    points: (vin, x, node voltages) in rising vin. The walk starts at the true
+    point nearest mid-range and moves towards the target. Every point that it
+    reaches must be a true one."""
+    true_points = [k for k, (_, _, nodes) in enumerate(points) if false_node(nodes, vdd) is None]
+    if not true_points:
+        raise BenchError("the transfer sweep holds no true point")
+    here = min(true_points, key=lambda k: abs(points[k][1] - FULL_SCALE / 2))
+    if points[here][1] == target:
+        return points[here][0]
+    step = 1 if points[here][1] < target else -1
+    while 0 <= here + step < len(points):
+        (v0, x0, _), (v1, x1, nodes) = points[here], points[here + step]
+        found = false_node(nodes, vdd)
+        if found:
+            raise BenchError(f"false operating point at vin = {v1:.3f} V, "
+                             f"{found[0]} at {found[1]:.4g} V")
+        if (x0 - target) * (x1 - target) <= 0:
             return v0 + (target - x0) * (v1 - v0) / (x1 - x0)
+        here += step
     raise BenchError(f"x never reaches {target * 1e9:.3g} nA")
 
 
-def measure(folder, header, netlist_path):
+def check_operating_point(name, x, nodes, target, vdd):
+    """Fail unless the AC run's operating point is the one the walk chose."""
+    found = false_node(nodes, vdd)
+    if found:
+        raise BenchError(f"{name}: false operating point, {found[0]} at {found[1]:.4g} V")
+    if not abs(x - target) <= TARGET_TOL * target:
+        raise BenchError(f"{name}: operating point at x = {x * 1e9:.4g} nA "
+                         f"against the {target * 1e9:.3g} nA target")
+
+
+def measure(folder, header, netlist_path, vdd):
     netlist = Path(netlist_path).read_text()
     cell = subcircuit(netlist, "cmd_input")
     if not cell:
@@ -228,14 +297,20 @@ def measure(folder, header, netlist_path):
     copy = loop_copy(cell)
 
     text = run(folder, "transfer", sweep_deck(header, netlist_path, netlist))
-    points = [tuple(map(float, line.split()[1:3])) for line in text.splitlines() if line.startswith("POINT")]
-    if len(points) < 10 or any(math.isnan(x) or abs(x) > 1e-6 for _, x in points):
+    points = [parse_line(line, "POINT") for line in text.splitlines() if line.startswith("POINT")]
+    if len(points) < 10 or any(abs(x) > 1e-6 for _, x, _ in points):
         raise BenchError("transfer sweep gave no sane points")
 
     figures = {}
     for name, target in TARGETS.items():
-        vin  = input_for(points, target * (0.999 if name == "top" else 1))
+        goal = target * (0.999 if name == "top" else 1)
+        vin  = input_for(points, goal, vdd)
         text = run(folder, name, ac_deck(header, netlist_path, netlist, copy, vin, name))
+        found = [line for line in text.splitlines() if line.startswith("OPERATING")]
+        if len(found) != 1:
+            raise BenchError(f"{name}: no single operating-point line")
+        x, nodes = parse_line(found[0], "OPERATING")
+        check_operating_point(name, x, nodes, goal, vdd)
         voltage = read_columns(folder / f"{name}_voltage.dat")
         current = read_columns(folder / f"{name}_current.dat")
         if len(voltage) != len(current):
@@ -295,12 +370,14 @@ def main():
         return 0
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
-        figures = measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"])
+        figures = measure(folder, os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"],
+                          float(os.environ["SIGNOFF_VDD"]))
     except (BenchError, KeyError, OSError, ValueError) as error:
         print(f"follower_loop failed: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    board.print_cpu()
     return 0
 
 

@@ -2,13 +2,13 @@
 # ==============================================================================
 # power.py : total supply power after calibration, clock running
 # ==============================================================================
-"""Lets the controller calibrate in d_cosim on the calibration circuit, then
-averages the supply current of the whole chain over whole clock periods at
-the centre of code 128, with the stored trims held static by kit buffers.
-d_cosim draws nothing for the logic, so the synthesised controller and
-translator are simulated in kit cells through a whole calibration ending at
-the same trims, and their supply power after ready, with the clock running,
-is added."""
+"""Lets the controller calibrate in d_cosim on the calibration circuit from its
+operating point, then averages the supply current of the whole chain over
+whole clock periods at the centre of code 128, with the stored trims held
+static by kit buffers. d_cosim draws nothing for the logic, so the
+synthesised controller and translator are simulated in kit cells through a
+whole calibration ending at the same trims, and their supply power after
+ready, with the clock running, is added."""
 
 import os
 import sys
@@ -41,7 +41,7 @@ wrdata power.dat vsupply#branch vlogic#branch
 
 def main():
     corner = board.Corner()
-    found, _ = board.calibrate(corner)
+    found, _ = board.calibrate(corner, from_supply=False)
     codes = tuple(found[s] for s in (1, 2, 3))
     low, high = dc_sweep.follower_range(corner)
     period = 1 / board.CLOCK_HZ

@@ -60,6 +60,7 @@ def main():
         print(f"settle_{name}_us = {(when - crossing) * 1e6:.2f}")
     print(f"slowest: {slowest}")
     print(f"settle_us = {(settled[slowest] - crossing) * 1e6:.2f}")
+    board.print_cpu()
 
 
 if __name__ == "__main__":

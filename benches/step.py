@@ -2,11 +2,12 @@
 # ==============================================================================
 # step.py : code settling after a near-half-scale input step
 # ==============================================================================
-"""Lets the controller calibrate in d_cosim on the calibration circuit, then
-steps the source of the whole chain behind 10 kOhm from the centre of code
-60 to the centre of code 188 and back, with the stored trims held static by
-kit buffers. The code 100 us after each step is compared with the code at
-the end of a 600 us hold, which is taken as the final value."""
+"""Lets the controller calibrate in d_cosim on the calibration circuit from its
+operating point, then steps the source of the whole chain behind 10 kOhm
+from the centre of code 60 to the centre of code 188 and back, with the
+stored trims held static by kit buffers. The code 100 us after each step is
+compared with the code at the end of a 600 us hold, which is taken as the
+final value."""
 
 import os
 import sys
@@ -47,7 +48,7 @@ wrdata step.dat {bits}
 
 def main():
     corner = board.Corner()
-    codes, _ = board.calibrate(corner)
+    codes, _ = board.calibrate(corner, from_supply=False)
     low, high = dc_sweep.follower_range(corner)
     start = board.code_centre(low, high, LOW_CODE)
     end = board.code_centre(low, high, HIGH_CODE)

@@ -222,6 +222,7 @@ def main():
     print(f"raw_gain_error_pct = {error_raw * 100:.4f}")
     print(f"array_term_pct = {array * 100:.4f}")
     print(f"residue_pct = {residue * 100:.4f}")
+    board.print_cpu()
 
 
 if __name__ == "__main__":

@@ -96,7 +96,10 @@ Table 1 lists each failure met in the circuits, its cause and its fix.
        The AC run came later (row "iref loop phase margin of 28 to 40
        degrees" below).
        The controller's wait grows from 24 to 35 cycles (1.07 ms), the
-       slowest start-up plus 25 %, so ready comes 11 cycles later.
+       slowest start-up plus 25 %, so ready comes 11 cycles later. With
+       the stages extracted the slowest start-up became 882 us at fast_hot
+       (CI run of commit 3b73caf), and the wait is now 37 cycles (1.13 ms),
+       again the slowest start-up plus 25 %.
    * - iref loop phase margin of 28 to 40 degrees
      - The bias_loop bench opens the loop between iref and the follower
        gates by double injection, with the whole chain on nsink. Its own
@@ -250,7 +253,20 @@ Table 1 lists each failure met in the circuits, its cause and its fix.
        standing current read 0.23 LSB to 0.39 LSB (own dc_sweep runs).
        Stages 2 onward are suspected, because transitions 15 and 241 give
        stage 2 the same input. Not confirmed by a run.
-     - Open. The rows dnl and typ_dnl stand in signoff/pending.
+       Two causes were then told apart. Most of the erratic widths came
+       from the last one or two bits toggling across a transition and from
+       how the bench read them (Table 2, "DNL read at the lower edge of a
+       toggling band"). The rest is alike on both ramps, so it is not lag.
+       In an own dc_sweep run at tt code 15 is 1.95 LSB wide on the rising
+       ramp and 1.52 LSB on the falling one, code 14 0.58 and 0.20 LSB, code
+       240 1.53 and 1.91 LSB and code 241 0.20 and 0.78 LSB. These are
+       transitions of the last bit one code from a fold of stage 4 (16 and
+       240), and codes 31, 63, 192 and 224 beside the folds of stages 2 and
+       3 read the same way.
+     - The bench reads code-density levels. The static part near the folds
+       of stages 2 to 4, 0.5 LSB to 0.7 LSB, is open and sets the stretch
+       row dnl_tight. The toggling itself is a real behaviour of the
+       output, up to 1.5 LSB wide at tt, and is open too.
    * - Comparator threshold of 61.8 pA in one mismatch sample
      - In the CI run of commit 3b73caf stage_mc reads the fold from the
        output current's minimum on the extracted cell. Sample 3 reads
@@ -388,6 +404,37 @@ Table 2 lists each failure met in the benches and the simulator.
        (own run at tt, 12 gmin-stepping restarts in the first part of a
        640-point sweep, stopped after 15 CPU-minutes).
      - The quasi-static two-way ramp stays the DC sweep.
+   * - Three quarters of a calibration spent in the power-up transient
+     - From the supply ramp, the first 1 ms of the calibration deck took
+       641 s over 4,407 time points and 55,161 Newton iterations, with
+       2,400 of the points in the first 0.2 ms (own run at tt with rusage,
+       stages 1 to 3 extracted). Its first 0.25 ms alone took 617 s. Gear
+       integration cut that by 13 %, gmin at the default 1e-12 by 9 %,
+       and itl4 = 40 changed nothing. A whole-chain start-up takes 27
+       iterations a time point in the same way.
+     - dc_sweep, step and power calibrate from the operating point at full
+       supply with por_n low. powerup keeps the supply ramp, since its row
+       counts from the crossing. Clock and reset edges are 1 us instead of
+       100 ns, and the step limit is 5 us instead of 2 us. The calibration
+       deck at tt found the same trims (32, 32, 29) in 517 s from the
+       operating point, in 492 s with 1 us edges and in 422 s with the 5 us
+       limit as well (own runs on a shared machine).
+   * - Ramp knots every 0.25 LSB
+     - Every knot of the piecewise-linear ramp is a breakpoint, after which
+       ngspice restarts from a tenth of the knot spacing and doubles its
+       step four or five times. A ramp segment took 6,760 time points
+       (CI run of commit 3b73caf, tt).
+     - A piece grows from 0.25 LSB up to 2 LSB while the rate changes by
+       less than 2 % across it, 401 knots over the range instead of
+       1,080. The same segment took 4,282 points, and dc_sweep took 33.5
+       CPU-minutes at tt against 39.3 (own run, calibration from the
+       operating point).
+   * - Whole-chain operating point of 2 CPU-minutes in every deck
+     - Dynamic gmin stepping takes 12,794 Newton iterations and 116 s at tt
+       (own run on an idle core). noopiter saved 1 %, source stepping cost
+       17 % more, and device bypass made a ramp three times slower.
+     - Open. Each ramp, step, power and overload deck still solves its own
+       operating point.
    * - Whole CI at 302 CPU-minutes against the aim of 240
      - Four calibrations a corner (dc_sweep, step, power, powerup) cost
        about 10 CPU-minutes each. One calibration at tt took 411 s, of
@@ -449,8 +496,23 @@ Table 2 lists each failure met in the benches and the simulator.
        so x read 1.5 pA against the 3.1 nA target and the loop gain was
        0.0005. The start-up timer of the bias bank was high, so the bias was
        not the cause. The same bench gave 73.5 degrees in the CI run of
-       commit 7e202aa, before the bias bank's compensation changed.
-     - Open. The row follower_phase_margin stands in signoff/pending.
+       commit 7e202aa, before the bias bank's compensation changed. The
+       bench's transfer sweep, solved point by point, had landed at
+       vin = 0.14 V on a false solution with the follower node at -25 kV and
+       x at 112 nA. It took the first rise through 3.1 nA, so the bottom
+       target sat at vin = 0.12 V, 0.3 V below the range, where the cut-off
+       follower on its clamp is the true state. Transients of the follower
+       with the bias bank at fast_hot, with the input at the bottom target
+       (0.434 V) from the supply ramp, from mid range and from 0.1 V,
+       settle at x = 3.12 nA to 3.13 nA with the gate at 1.055 V every
+       time, so the circuit has no latch (own runs, schematic).
+     - follower_loop reads each target's input by walking the sweep from the
+       point nearest mid-range towards the target, and fails on a point of
+       that walk whose follower nodes lie beyond the rails. Each AC run
+       fails unless its operating point holds x within 5 % of its target.
+       Own runs read 72.6 degrees at tt, 72.1 at slow_cold and 73.5 at
+       fast_hot, with 82 to 85 degrees at the bottom and top targets
+       (schematic).
    * - decision_noise and noise slow at slow_cold with the drawn stages
      - In the CI run of commit 3b73caf, noise took 11.7 CPU-minutes at
        slow_cold against 1.2 at tt, and decision_noise at slow_cold ran
@@ -458,6 +520,20 @@ Table 2 lists each failure met in the benches and the simulator.
        schematic. Both run operating points and .noise on the chain with
        the extracted stages. Which step of the run is slow is not known.
      - Open. The row decision_noise stands in signoff/pending.
+   * - DNL read at the lower edge of a toggling band
+     - Near some transitions the last one or two bits toggle for 10 us to
+       40 us while the input crosses them. On the rising ramp at tt codes
+       242 and 243 alternated four times over 1.5 LSB (CI run of commit
+       3b73caf). Each level was the first sample at or above k, the lower
+       edge of the band on either ramp, and that set the 1.03 LSB of
+       code 243.
+     - Each level is the code-density level, the start of the ramp plus the
+       input span spent below k. The code reads k or more half of the time
+       there, as in the histogram test of the IEEE standard for
+       analog-to-digital converter terminology and test methods. For a
+       clean step the level is unchanged. Recomputed from the ramps of that
+       run, DNL reads 0.69, 0.66 and 0.77 LSB at tt, slow_cold and
+       fast_hot. dc_sweep prints the widest band as toggle_band_lsb.
    * - Codes 1 to 85 placed at the start of a ramp
      - The segment began at its operating point, whose comparator state read
        code 85 for the first samples (own dc_sweep run at tt, schematic).

@@ -159,10 +159,9 @@ Table 1 lists each finding, its fix and the test or run that covers it.
        at least 45 degrees). In the CI run of commit 3b73caf start-up
        settles in 676 us at tt, 505 us at slow_cold and 882 us at fast_hot
        (stages 1 to 3 extracted), within the 1000 us row but above the
-       plan's 550 us. The wait of 35 cycles (1.07 ms) was sized from the
-       earlier 838 us, and now stands only 21 % above the slowest start-up
-       instead of 25 %. The start-up row is held at the three CI corners,
-       the wait's margin is not. At the crossing fast_passive_high start-up takes
+       plan's 550 us. The wait is now 37 cycles (1.13 ms), the slowest
+       start-up of that run plus 25 %. The start-up row is held at the
+       three CI corners. At the crossing fast_passive_high start-up takes
        1555 us, which stands in signoff/pending.
    * - R14
      - serious
@@ -230,7 +229,7 @@ Table 1 lists each finding, its fix and the test or run that covers it.
      - Timed model in a cocotb bench.
      - Not built. The Icarus tests assert the cycle pattern of every trial
        (one preset cycle on the read stage's line only, the hold, the read)
-       and ready at 176 cycles.
+       and ready at 178 cycles.
    * - R22
      - serious
      - The DNL figure was set by the bench's rate steps and the follower's

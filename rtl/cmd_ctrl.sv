@@ -5,7 +5,7 @@
 `timescale 1ns/1ps
 
 module cmd_ctrl #(
-    parameter int WAIT_CYCLES = 35,   // 1.07 ms, slowest start-up plus 25 %
+    parameter int WAIT_CYCLES = 37,   // 1.13 ms, slowest start-up plus 25 %
     parameter int HOLD_CYCLES = 4
 ) (
     input  logic       clk,

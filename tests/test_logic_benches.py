@@ -115,7 +115,7 @@ x40 _330_ sky130_fd_sc_hd__dfstp_1 u_ctrl_state_0
 """
 
 REPLAY_GOOD = """\
-ready_cycle = 176
+ready_cycle = 178
 trims = 27 40 13
 outputs = 1000000000000111100000100000100000
 flop _301_ 1
@@ -145,8 +145,8 @@ def test_replay_log_gives_states_and_outputs():
 
 
 @pytest.mark.parametrize("log", [
-    REPLAY_GOOD.replace("ready_cycle = 176", "ready_cycle = 175"),
-    REPLAY_GOOD.replace("ready_cycle = 176", "ready_cycle = -1"),
+    REPLAY_GOOD.replace("ready_cycle = 178", "ready_cycle = 177"),
+    REPLAY_GOOD.replace("ready_cycle = 178", "ready_cycle = -1"),
     REPLAY_GOOD.replace("trims = 27 40 13", "trims = 27 13 40"),
     REPLAY_GOOD.replace("flop _330_ 0\n", ""),
     REPLAY_GOOD.replace("flop _330_ 0", "flop _330_ x"),

@@ -95,6 +95,32 @@ def test_worst_keeps_sign_in_both_orders():
     assert measure.worst([-0.2, 0.8]) == 0.8
 
 
+def test_clean_step_sits_between_its_samples():
+    inputs = [float(v) for v in range(10)]
+    codes = [0] * 5 + [1] * 5
+    assert measure.transition_levels(inputs, codes)[0] == pytest.approx(4.5)
+    assert measure.transition_bands(inputs, codes)[0] == 0.0
+
+
+def test_toggling_code_reads_its_half_time_level():
+    inputs = [float(v) for v in range(10)]
+    early = [0, 0, 1, 0, 1, 0, 1, 1, 1, 1]
+    late = [0, 0, 0, 0, 1, 1, 0, 1, 1, 1]
+    assert measure.transition_levels(inputs, early)[0] == pytest.approx(3.5)
+    assert measure.transition_levels(inputs, late)[0] == pytest.approx(4.5)
+    assert measure.transition_bands(inputs, early)[0] == pytest.approx(3.0)
+    assert measure.transition_bands(inputs, late)[0] == pytest.approx(2.0)
+
+
+def test_bands_reject_bad_input():
+    with pytest.raises(ValueError):
+        measure.transition_bands([0.0, 1.0], [0])
+    with pytest.raises(ValueError):
+        measure.transition_bands([1.0, 0.0], [0, 1])
+    with pytest.raises(ValueError):
+        measure.transition_bands([0.0, float("nan")], [0, 1])
+
+
 def test_falling_sweep_is_refused():
     inputs, codes = ideal_sweep()
     with pytest.raises(ValueError):

@@ -82,6 +82,26 @@ def test_rising_ramp_rises():
     assert all(b[0] > a[0] and b[1] > a[1] for a, b in zip(knots, knots[1:]))
 
 
+def test_pieces_are_long_only_where_the_rate_is_flat():
+    knots = dc_sweep.ramp_knots(START, STOP, LOW, LSB)
+    assert len(knots) < 0.5 * (STOP - START) / LSB / dc_sweep.KNOT_LSB
+    rates = [(b[0] - a[0]) / (b[1] - a[1]) for a, b in zip(knots, knots[1:])]
+    distance = [min(abs((v - LOW) / LSB - fold) for fold, _ in dc_sweep.folds())
+                for _, v in knots[1:-1]]
+    steps = [max(b / a, a / b) for a, b in zip(rates, rates[1:])]
+    assert max(s for s, d in zip(steps, distance) if d > 4) < 1.04
+    assert max(s for s, d in zip(steps, distance) if d > 1.5) < 1.10
+    widths = [(b[1] - a[1]) / LSB for a, b in zip(knots, knots[1:])]
+    near = [w for (t, v), w in zip(knots, widths) if 1 < abs((v - LOW) / LSB - 128) < 3]
+    far = [w for (t, v), w in zip(knots, widths) if 40 < (v - LOW) / LSB < 50]
+    assert max(near) <= 0.25 + 1e-9 and min(far) >= 1.0
+
+
+def test_piece_straddling_a_fold_stays_short(stage_one_only):
+    assert dc_sweep.piece_width(127.0, 200.0) == pytest.approx(0.25)
+    assert dc_sweep.piece_width(60.0, 200.0) == pytest.approx(dc_sweep.KNOT_MAX)
+
+
 # ------------------------------------------------------------------------------
 # Segments
 # ------------------------------------------------------------------------------
@@ -135,8 +155,10 @@ def test_segment_levels_average_out_the_lag(tmp_path):
     path = tmp_path / "ramp.dat"
     write_segment(path, corners, 0.4)
     owned = range(100, 141)
-    up, down, seen_up, seen_down, x_line = dc_sweep.segment_levels(Corner(), str(path), corners, owned)
+    up, down, seen_up, seen_down, x_line, bands = dc_sweep.segment_levels(
+        Corner(), str(path), corners, owned)
     assert sorted(up) == list(owned) and sorted(down) == list(owned)
+    assert sorted(bands) == list(owned) and max(bands.values()) == 0.0
     for k in (100, 128, 140):
         assert (up[k] - LOW) / LSB == pytest.approx(k + 0.4, abs=0.05)
         assert (down[k] - LOW) / LSB == pytest.approx(k - 0.4, abs=0.05)

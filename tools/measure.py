@@ -77,11 +77,43 @@ def ideal_bits(x, reference):
 # ------------------------------------------------------------------------------
 
 def transition_levels(inputs, codes):
-    """Input at which the code first reaches k, for k = 1 .. 255.
+    """Input at which the code reaches k, for k = 1 .. 255.
 
-    The sweep must rise. Each level is the midpoint between the last input
-    below the transition and the first at or above it. A code the sweep never
-    reaches leaves its level at the end of the sweep."""
+    The sweep must rise. Each level is the code-density (histogram) level:
+    the start of the sweep plus the input span spent below k, each sample's
+    code holding for half of the interval on either side. Where the code
+    toggles across k for a while, this is the level at which it reads k or
+    more half the time; for a clean step it is the midpoint between the last
+    input below the transition and the first at or above it. A code the
+    sweep never reaches leaves its level at the end of the sweep."""
+    inputs, codes = _sweep(inputs, codes)
+    levels = []
+    for k in range(1, CODES):
+        below = inputs[0]
+        for i in range(len(inputs) - 1):
+            share = ((codes[i] < k) + (codes[i + 1] < k)) / 2
+            below += share * (inputs[i + 1] - inputs[i])
+        levels.append(below)
+    return levels
+
+
+def transition_bands(inputs, codes):
+    """Input span over which the code toggles across k, for k = 1 .. 255:
+    from the first sample at or above k to the last sample below it after
+    that, or 0 where the code crosses k once."""
+    inputs, codes = _sweep(inputs, codes)
+    bands = []
+    for k in range(1, CODES):
+        first = next((i for i, c in enumerate(codes) if c >= k), None)
+        last = max((i for i, c in enumerate(codes) if c < k), default=None)
+        if first is None or last is None or last < first:
+            bands.append(0.0)
+        else:
+            bands.append(inputs[last] - inputs[first])
+    return bands
+
+
+def _sweep(inputs, codes):
     inputs = _finite(inputs, "inputs")
     if len(codes) != len(inputs):
         raise ValueError("inputs and codes differ in length")
@@ -90,15 +122,7 @@ def transition_levels(inputs, codes):
     codes = [int(c) for c in codes]
     if any(not 0 <= c < CODES for c in codes):
         raise ValueError("code out of range")
-    levels = []
-    for k in range(1, CODES):
-        level = None
-        for i, code in enumerate(codes):
-            if code >= k:
-                level = inputs[i] if i == 0 else 0.5 * (inputs[i - 1] + inputs[i])
-                break
-        levels.append(inputs[-1] if level is None else level)
-    return levels
+    return inputs, codes
 
 
 def missing_codes(codes):
@@ -341,6 +365,17 @@ def ramp_levels(times, inputs, codes, first, last, falling):
     A falling ramp is read backwards, so its level for k is the input at
     which the code dropped below k. Points where the input did not move are
     dropped."""
+    values, words = _ramp_points(times, inputs, codes, first, last, falling)
+    return transition_levels(values, words), words
+
+
+def ramp_bands(times, inputs, codes, first, last, falling):
+    """Toggling band of each transition on one ramp, read as ramp_levels."""
+    values, words = _ramp_points(times, inputs, codes, first, last, falling)
+    return transition_bands(values, words)
+
+
+def _ramp_points(times, inputs, codes, first, last, falling):
     times = _finite(times, "times")
     inputs = _finite(inputs, "inputs")
     if not len(times) == len(inputs) == len(codes):
@@ -355,4 +390,4 @@ def ramp_levels(times, inputs, codes, first, last, falling):
         if value > values[-1]:
             values.append(value)
             words.append(code)
-    return transition_levels(values, words), words
+    return values, words

@@ -14,7 +14,6 @@ module replay_tb;
 
     localparam real PERIOD_NS    = 1000.0;
     localparam real RELEASE_NS   = 5.25 * PERIOD_NS;
-    localparam int  READY_CYCLE  = 176;
     localparam int  AFTER_READY  = 3;
     localparam int  LIMIT_CYCLES = 400;
 

@@ -113,14 +113,14 @@ module cmd_reset_tb;
         check_reset("released, synchroniser passed");
 
         // assert again in the preset cycle of trial 4 of search 1
-        wait (cycle == 60);
+        wait (cycle == 62);
         #(0.3 * PERIOD_NS);
         if (dout[47:45] === 3'b001) begin
             passed++;
-            $display("PASS preset[2] alone high in cycle 60");
+            $display("PASS preset[2] alone high in cycle 62");
         end else begin
             failed++;
-            $display("FAIL preset = %b in cycle 60, expected 001", dout[47:45]);
+            $display("FAIL preset = %b in cycle 62, expected 001", dout[47:45]);
         end
         por_n = 1'b0;
         #100;

@@ -8,7 +8,7 @@ module cmd_search_tb;
 
     localparam real PERIOD_NS   = 1.0e9 / 32768.0;
     localparam int  HOLD_CYCLES = 4;
-    localparam int  READY_CYCLE = 176;
+    localparam int  READY_CYCLE = 178;
 
     logic       clk   = 1'b0;
     logic       por_n = 1'b0;

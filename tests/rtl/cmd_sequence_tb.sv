@@ -10,7 +10,7 @@ module cmd_sequence_tb;
     localparam real RELEASE_NS = 5.4 * PERIOD_NS;
 
     // Schedule in clock cycles, counted from the first edge after por_n rises
-    localparam int WAIT_CYCLES   = 35;
+    localparam int WAIT_CYCLES   = 37;
     localparam int SETTLE_CYCLES = 4;
     localparam int HOLD_CYCLES   = 4;
     localparam int TRIAL_CYCLES  = 1 + HOLD_CYCLES + 2;
