@@ -5,7 +5,8 @@
 """Reads the cpu_minutes figure that each command bench prints at its end,
 from every run folder of a sign-off run, and writes a Markdown table of CPU
 minutes by bench and corner. Mismatch samples are added up, with their
-count. A bench that printed no figure (a plain deck) shows a dash.
+count, and a run at a fixed temperature and supply counts under its
+corner. A bench that printed no figure (a plain deck) shows a dash.
 
     python3 tools/cpu_table.py build/signoff/cmd_adc
 """
@@ -31,7 +32,7 @@ def collect(run):
         if not os.path.isdir(folder):
             continue
         bench = os.path.basename(os.path.dirname(folder))
-        corner = re.sub(r"_sample_\d+$", "", os.path.basename(folder))
+        corner = re.sub(r"(_sample_\d+|_temp_.*)$", "", os.path.basename(folder))
         path = os.path.join(folder, "command.log")
         minutes = None
         if os.path.exists(path):
