@@ -275,8 +275,17 @@ Table 1 lists each failure met in the circuits, its cause and its fix.
        the same seeds on the schematic. A larger quiescent current of the
        bypass pair together with the upper branch's copy error would move
        the output's minimum away from the bypass pair's, but no run has
-       separated the two yet.
-     - Open. The row threshold_mismatch stands in signoff/pending.
+       separated the two yet. Read again from the ramps of that run, the
+       comparator of sample 3 trips 8.3 mV to 8.6 mV of node voltage past
+       the fold, within the 0.2 mV to 26.5 mV of the other samples. But its
+       summing node moves only 0.14 mV per pA at the fold, against 1.3 to
+       1.6 mV per pA in the other eleven, so that offset reads as 60 pA.
+       Something conducts across the fold in that sample, most likely both
+       devices of the bypass pair at once. The extracted cell draws its
+       mismatch in another device order than the schematic, so the
+       schematic's sample 3 is another draw.
+     - Open. The row threshold_mismatch stands in signoff/pending. The gap
+       of the bypass pair under mismatch is not measured yet.
    * - Untrimmed gain errors of stages 4 to 7 up to 14.5 % against 0.5 %
      - Over the 48 stage gains of the CI run of commit 7e202aa (stage_mc,
        12 samples at tt, schematic), the upper branch spreads by 6.0 %
