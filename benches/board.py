@@ -6,6 +6,7 @@ reference, the input source behind 10 kOhm, the x-line and y1 ammeters, kit
 buffers on every control pin and kit loads on every comparator bit. It also
 writes, runs and reads ngspice decks in the bench's own folder."""
 
+import math
 import os
 import re
 import resource
@@ -319,6 +320,135 @@ def figures(log, names):
 
 
 # ------------------------------------------------------------------------------
+# Noise from a KLU operating point
+# ------------------------------------------------------------------------------
+
+OP_AGREEMENT_V = 1e-3
+GROUND_NETS    = ("vss", "0")
+READ_ROLES     = ("s", "d", "g")
+READ_STATES    = ("vgs", "vds", "vbs")
+
+
+def node_readers(paths, chain, nodes):
+    """For each node of nodes (label to net), a kit NMOS with its bulk on
+    ground that touches the net, and the terminal that does, the source
+    first. The chain text is the top, its cells come from paths."""
+    cells = subcircuits(paths, [f".subckt bench_chain\n{chain}\n.ends"])
+    wanted = {net: label for label, net in nodes.items()}
+    found = {}
+
+    def walk(cell, path, nets):
+        for name, pins, model in cells[cell]["elements"]:
+            mapped = [nets.get(pin, f"{path}.{pin}" if path else pin) for pin in pins]
+            if model in cells:
+                inner = f"{path}.{name}" if path else name
+                walk(model, inner, dict(zip(cells[model]["ports"], mapped)))
+            elif model in TRANSISTORS and "nfet" in model and mapped[3] in GROUND_NETS:
+                device = f"m.{path}.{name}.m{model}"
+                for role, net in zip("dgs", mapped[:3]):
+                    label = wanted.get(net)
+                    rank = READ_ROLES.index(role)
+                    if label and (label not in found or rank < found[label][2]):
+                        found[label] = (device, role, rank)
+
+    walk("bench_chain", "", {})
+    missing = [label for label in nodes if label not in found]
+    if missing:
+        raise ValueError(f"no grounded NMOS touches {', '.join(missing)}")
+    return {label: found[label][:2] for label in nodes}
+
+
+def print_readers(readers):
+    """Control lines printing vgs, vds and vbs of each reading device."""
+    devices = sorted({device for device, _ in readers.values()})
+    return "\n".join(f"print @{device}[{quantity}]" for device in devices for quantity in READ_STATES)
+
+
+def read_readers(log, readers):
+    """Node voltages from the device states that print_readers printed:
+    -vbs at a source, vds - vbs at a drain, vgs - vbs at a gate. vbs is
+    taken to the inner body node, which carries only junction leakage."""
+    printed = {}
+    for line in log.splitlines():
+        found = re.match(r"^@(\S+)\[(\w+)\] = (\S+)$", line.strip())
+        if found:
+            value = float(found.group(3))
+            if not math.isfinite(value):
+                raise ValueError(f"reader: non-finite state in {line!r}")
+            printed[(found.group(1), found.group(2))] = value
+    voltages = {}
+    for label, (device, role) in readers.items():
+        missing = [q for q in READ_STATES if (device, q) not in printed]
+        if missing:
+            raise ValueError(f"reader: no {', '.join(missing)} printed for {device}")
+        vgs, vds, vbs = (printed[(device, q)] for q in READ_STATES)
+        voltages[label] = {"s": 0.0, "d": vds, "g": vgs}[role] - vbs
+    return voltages
+
+
+def seeded_noise(corner, name, circuit, chain, states, analyses, nodes):
+    """Run one .noise for each state, from its operating point solved by KLU.
+
+    .noise cannot use KLU and solves its own operating point with Sparse
+    1.3 from scratch, which at slow_cold takes minutes of gmin stepping. So
+    one deck solves every state with KLU first, and each state's noise deck
+    sets every circuit node to that solution with .nodeset, from which
+    Sparse converges in a few Newton steps.
+
+    After .noise, ngspice's node vector holds the last AC solution, so the
+    key nodes of the operating point that .noise solved are read back from
+    device states (node_readers) and printed beside the KLU ones. The bench
+    fails if any strays by more than OP_AGREEMENT_V.
+
+    circuit is the netlist with its options, chain the analog part of it,
+    states maps each state to the control lines that set it, analyses maps
+    each state to its .noise and output lines, and nodes maps labels to key
+    nodes. Returns the noise logs by state."""
+    readers = node_readers([corner.netlist], chain, nodes)
+    solve = ["set filetype=ascii"]
+    for state, setting in states.items():
+        solve += [setting, "op", f"write {name}_{state}_klu.raw"]
+    run(corner, f"{name}_op", f"""* operating points of {name}, by KLU
+{circuit}
+.options klu
+.control
+{chr(10).join(solve)}
+.endc
+.end
+""")
+    logs = {}
+    for state, setting in states.items():
+        solved = measure.read_operating_point(os.path.join(corner.folder, f"{name}_{state}_klu.raw"))
+        missing = [node for node in nodes.values() if node not in solved]
+        if missing:
+            sys.exit(f"board: no node {', '.join(missing)} in the KLU operating point")
+        seeds = os.path.join(corner.folder, f"{name}_{state}.nodeset")
+        with open(seeds, "w") as handle:
+            handle.write(measure.nodeset_text(solved))
+        logs[state] = run(corner, f"{name}_{state}", f"""* {name}, {state}
+{circuit}
+* seeds from the KLU operating point
+.include {seeds}
+.control
+{setting}
+{analyses[state]}
+{print_readers(readers)}
+.endc
+.end
+""")
+        seeded = read_readers(logs[state], readers)
+        for label, node in nodes.items():
+            print(f"op_klu_{state}_{label}_mv   = {solved[node] * 1e3:.4f}")
+            print(f"op_noise_{state}_{label}_mv = {seeded[label] * 1e3:.4f}")
+        difference = max(abs(solved[node] - seeded[label]) for label, node in nodes.items())
+        print(f"op_difference_{state}_uv = {difference * 1e6:.2f}")
+        if difference > OP_AGREEMENT_V:
+            sys.exit(f"board: the operating point of {name} {state} strays"
+                     f" {difference * 1e3:.3f} mV from KLU's")
+    return logs
+
+
+# ------------------------------------------------------------------------------
 # Calibration and range
 # ------------------------------------------------------------------------------
 
@@ -540,18 +670,22 @@ SWITCH_VDS_V = 0.02
 OFF_A        = 1e-12
 
 
-def subcircuits(paths):
-    """Ports and element lines (name, nets, model) of every subcircuit."""
+def subcircuits(paths, texts=()):
+    """Ports and element lines (name, nets, model) of every subcircuit, from
+    netlist files and from netlist texts."""
     found, current = {}, None
+    sources = []
     for path in paths:
         with open(path) as handle:
-            joined = []
-            for line in handle:
-                line = line.split("$")[0].rstrip()
-                if line.startswith("+") and joined:
-                    joined[-1] += " " + line[1:]
-                elif line.strip() and not line.lstrip().startswith("*"):
-                    joined.append(line.strip())
+            sources.append(handle.read())
+    for source in sources + list(texts):
+        joined = []
+        for line in source.splitlines():
+            line = line.split("$")[0].rstrip()
+            if line.startswith("+") and joined:
+                joined[-1] += " " + line[1:]
+            elif line.strip() and not line.lstrip().startswith("*"):
+                joined.append(line.strip())
         for line in joined:
             words = [w for w in line.lower().split() if "=" not in w]
             if words[0] == ".subckt":

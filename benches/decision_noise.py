@@ -14,7 +14,9 @@ band edge to 1 / (2 x 122 us) is frozen into the stored trim. The lower edge
 is the specification's 0.5 Hz; the part from 0.01 Hz to 0.5 Hz is printed
 apart. Trims sit at mid-code, since the trims move the stage gains by at most
 8 % and the Norton current does not depend on the side of the fold. The
-chain runs to stage 4 and a load, every node that the searches read."""
+chain runs to stage 4 and a load, every node that the searches read. Each
+search runs in a deck of its own, seeded with its operating point solved by
+KLU (board.seeded_noise)."""
 
 import os
 import sys
@@ -28,6 +30,7 @@ BAND_HZ     = (0.5, 1 / (2 * HOLD_S))
 DRIFT_HZ    = (0.01, 0.5)
 PER_DECADE  = 20
 READ_NODES  = {1: "y1_in", 2: "y2", 3: "y3"}
+KEY_NODES   = {"x_in": "x_in", "y1_in": "y1_in", "y2": "y2", "y3": "y3", "nsink": "nsink"}
 
 
 # ------------------------------------------------------------------------------
@@ -45,27 +48,27 @@ def search_levels(stage):
     return levels
 
 
-def deck(corner):
+def circuit(corner, chain):
+    """The calibration chain with a current probe on every read node."""
     probes = [f"iprobe{stage} 0 {node} dc 0 ac 1" for stage, node in READ_NODES.items()]
-    lines = []
-    for stage, node in READ_NODES.items():
-        for pin, value in search_levels(stage).items():
-            lines.append(board.set_pin(corner, pin, value))
-        lines += [f"noise v({node}) iprobe{stage} dec {PER_DECADE} {DRIFT_HZ[0]} {2 * BAND_HZ[1]:.1f}",
-                  f"setplot noise{2 * stage - 1}",
-                  f"wrdata decision{stage}.dat inoise_spectrum",
-                  "setplot const"]
-    return f"""* decision noise of the three searches
-{board.includes(corner)}
-{board.board(corner, 0.8, search_levels(1), core=board.calibration_chain())}
+    return f"""{board.includes(corner)}
+{board.board(corner, 0.8, search_levels(1), core=chain)}
 * current probes on the nodes that the searches read
 {chr(10).join(probes)}
-.options gmin=1e-15
-.control
-{chr(10).join(lines)}
-.endc
-.end
-"""
+.options gmin=1e-15"""
+
+
+def setting(corner, stage):
+    """Control lines that set the state of one search."""
+    return "\n".join(board.set_pin(corner, pin, value) for pin, value in search_levels(stage).items())
+
+
+def analysis(stage):
+    """.noise at the node that one search reads, its spectrum to a file."""
+    return "\n".join([f"noise v({READ_NODES[stage]}) iprobe{stage} dec {PER_DECADE}"
+                      f" {DRIFT_HZ[0]} {2 * BAND_HZ[1]:.1f}",
+                      "setplot noise1",
+                      f"wrdata decision{stage}.dat inoise_spectrum"])
 
 
 # ------------------------------------------------------------------------------
@@ -74,7 +77,10 @@ def deck(corner):
 
 def main():
     corner = board.Corner()
-    board.run(corner, "decision", deck(corner))
+    states = {f"search{stage}": setting(corner, stage) for stage in READ_NODES}
+    analyses = {f"search{stage}": analysis(stage) for stage in READ_NODES}
+    chain = board.calibration_chain()
+    board.seeded_noise(corner, "decision", circuit(corner, chain), chain, states, analyses, KEY_NODES)
     for stage in READ_NODES:
         frequency, density = measure.read_table(os.path.join(corner.folder,
                                                              f"decision{stage}.dat"), 1)

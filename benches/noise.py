@@ -9,7 +9,9 @@ centres with the stage-one output current as the output: the y1 ammeter
 drives a bench transresistance, so the follower, the degeneration, stage one
 and its sink all count. The chain runs to stage one only, loaded by a last
 stage, because nothing after the ammeter reaches the output. The
-input-referred spectrum is integrated over the band here."""
+input-referred spectrum is integrated over the band here. Each code centre
+runs in a deck of its own, seeded with its operating point solved by KLU
+(board.seeded_noise)."""
 
 import os
 import sys
@@ -23,19 +25,13 @@ CODES       = (64, 100, 192)
 BAND_HZ     = (0.5, 500.0)
 PER_DECADE  = 20
 SENSE_OHM   = 1e6
+KEY_NODES   = {"x_in": "x_in", "gate": "xinput.gate", "y1_in": "y1_in", "nsink": "nsink"}
 
 
-def deck(corner, codes, inputs):
-    lines = []
-    for index, vin in enumerate(inputs):
-        lines += [f"alter vsignal dc = {vin:.6f}",
-                  f"noise v(sense) vsignal dec {PER_DECADE} {BAND_HZ[0]} {BAND_HZ[1]}",
-                  f"setplot noise{2 * index + 1}",
-                  f"wrdata noise{index}.dat inoise_spectrum",
-                  "setplot const"]
-    return f"""* input-referred noise
-{board.includes(corner)}
-{board.board(corner, inputs[0], board.trimmed_levels(codes), core=board.front_chain(1))}
+def circuit(corner, codes, vin, chain):
+    """The front chain to stage one with its noise sense and options."""
+    return f"""{board.includes(corner)}
+{board.board(corner, vin, board.trimmed_levels(codes), core=chain)}
 * stage-one output current to a voltage, for .noise
 hsense sense 0 vy1 {SENSE_OHM}
 * The kit's poly body is behavioural and silent in .noise (only its heads
@@ -45,12 +41,14 @@ hsense sense 0 vy1 {SENSE_OHM}
 rbody_noise body_noise 0 {{body_ohms}}
 vbody_meter body_noise 0 0
 fbody_noise 0 xinput.follow vbody_meter 1
-.options gmin=1e-15
-.control
-{chr(10).join(lines)}
-.endc
-.end
-"""
+.options gmin=1e-15"""
+
+
+def analysis(index):
+    """.noise at one code centre, its input-referred spectrum to a file."""
+    return "\n".join([f"noise v(sense) vsignal dec {PER_DECADE} {BAND_HZ[0]} {BAND_HZ[1]}",
+                      "setplot noise1",
+                      f"wrdata noise{index}.dat inoise_spectrum"])
 
 
 def integrate(path):
@@ -63,7 +61,11 @@ def main():
     low, high = dc_sweep.follower_range(corner)
     codes = {1: 32, 2: 32, 3: 32}
     inputs = [board.code_centre(low, high, code) for code in CODES]
-    board.run(corner, "noise", deck(corner, codes, inputs))
+    states = {f"code{code}": f"alter vsignal dc = {vin:.6f}" for code, vin in zip(CODES, inputs)}
+    analyses = {f"code{code}": analysis(index) for index, code in enumerate(CODES)}
+    chain = board.front_chain(1)
+    board.seeded_noise(corner, "noise", circuit(corner, codes, inputs[0], chain), chain,
+                       states, analyses, KEY_NODES)
     results = []
     for index, code in enumerate(CODES):
         rms = integrate(os.path.join(corner.folder, f"noise{index}.dat"))

@@ -460,8 +460,10 @@ Table 2 lists each failure met in the benches and the simulator.
      - Its deck of the whole chain ran without KLU, unlike every other
        transient bench.
      - startup runs with KLU, 5.1 minutes at tt with the same settle times
-       (own run, schematic). KLU is not used by noise and decision_noise,
-       because ngspice 45 refuses a noise analysis under it.
+       (own run, schematic). ngspice 45 refuses a noise analysis under
+       KLU, so noise and decision_noise solve only their operating points
+       with KLU (row "decision_noise and noise slow at slow_cold with the
+       drawn stages").
    * - Each ramp alone 1.6 LSB wrong at codes 124 and 131
      - The ramp rate jumped from 300 to 20 us per LSB at the edges of the
        slow window, and the chain's lag jumped with it onto one code.
@@ -525,10 +527,20 @@ Table 2 lists each failure met in the benches and the simulator.
    * - decision_noise and noise slow at slow_cold with the drawn stages
      - In the CI run of commit 3b73caf, noise took 11.7 CPU-minutes at
        slow_cold against 1.2 at tt, and decision_noise at slow_cold ran
-       into its 30-minute time-out, against 2.8 CPU-minutes on the
-       schematic. Both run operating points and .noise on the chain with
-       the extracted stages. Which step of the run is slow is not known.
-     - Open. The row decision_noise stands in signoff/pending.
+       into its 30-minute time-out. .noise solves its own operating point
+       with Sparse 1.3 from scratch. For code 64 of noise at slow_cold
+       that took 216 s and 3,423 Newton iterations of dynamic gmin
+       stepping, 185 s of it in factoring with 60,877 fill-ins against
+       2,463 under KLU. The frequency sweep took under 1 s (own runs with
+       rusage).
+     - Each bench solves the operating point of every state with KLU in
+       one deck and writes every circuit node of it as a .nodeset. Each
+       state's .noise then runs in a deck of its own from that seed, and
+       Sparse converges in 9 Newton iterations (own runs at slow_cold). The
+       bench reads key nodes of the operating point that .noise solved
+       back from device states and fails if one strays more than 1 mV
+       from the KLU one. Section 6 gives the own runs, whose figures equal
+       those of the CI run.
    * - DNL read at the lower edge of a toggling band
      - Near some transitions the last one or two bits toggle for 10 us to
        40 us while the input crosses them. On the rising ramp at tt codes
@@ -839,3 +851,78 @@ The untrimmed stage's upper-branch gain error (stage4_gain_error_high_pct)
 reads -1.44 % at slow_passive_low, against +0.01 % to -0.17 % at the other
 crossings. No row covers it, and this run gives no figure at the CI corners
 to compare with.
+
+6. Noise benches
+================
+
+noise and decision_noise run in three steps. One deck solves the operating
+point of each state with KLU and writes it as an ascii raw file. The bench
+turns every circuit node of it into a .nodeset file, since device inner
+nodes cannot be named in a netlist. Each state's .noise then runs in a deck
+of its own that includes its .nodeset file, and Sparse 1.3 converges from
+that seed without gmin stepping.
+
+After .noise, ngspice's node vector holds the last AC solution. The bench
+therefore reads the key nodes of the operating point that .noise solved from
+the state of a grounded NMOS on each node, and prints them beside the KLU
+values as op_klu_STATE_NODE_mv and op_noise_STATE_NODE_mv. The largest
+difference is op_difference_STATE_uv, and the bench fails above 1 mV. In the
+runs of Table 7 it read 8 to 9 uV at every state, largest at nsink.
+
+Table 7 gives the CPU minutes that each bench printed and its figure, before
+in the CI run of commit 3b73caf and after in own runs of signoff sim, one
+corner a run, two runs at a time on a shared machine of 8 cores under a
+load of about 5.
+
+.. list-table:: Table 7. Noise benches before and after the KLU seed
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Bench and figure
+     - Corner
+     - CPU-minutes before
+     - CPU-minutes after
+     - Figure before
+     - Figure after
+   * - noise, input_noise_mv
+     - tt
+     - 1.23
+     - 0.88
+     - 0.2396
+     - 0.2396
+   * - noise, input_noise_mv
+     - slow_cold
+     - 11.72
+     - 1.60
+     - 0.2910
+     - 0.2910
+   * - decision_noise, search1_noise_pct
+     - tt
+     - 3.25
+     - 2.76
+     - 0.0330
+     - 0.0330
+   * - decision_noise, search1_noise_pct
+     - slow_cold
+     - time-out
+     - 2.79
+     - none
+     - 0.0323
+   * - decision_noise, search1_noise_pct
+     - fast_hot
+     - 4.61
+     - 2.62
+     - 0.0341
+     - 0.0341
+
+Every other figure that the benches print reads as in the CI run, to the
+last printed digit, wherever that run finished. Most of what remains is
+operating points. In decision_noise the KLU deck takes 58 % to 62 % of the
+run at each corner, 27 s to 34 s for each state. Each of its operating
+points needs dynamic gmin stepping. For search 1 at slow_cold that took 189
+gmin steps and 5,114 Newton iterations, most of the steps between a diagonal
+gmin of 3e-11 S and 1e-12 S (own run with rusage and ngdebug). The nodes that move most between a 5e-11 S shunt and the
+final point are the inner nodes of the half-LSB legs of stages 1 to 3 and
+the comparator outputs b4 and b5, by about 1.8 V each (own run at tt,
+search 1). In noise at slow_cold, the DC sweep of dc_sweep.follower_range
+takes about 55 s, because each of its 38 points falls back to gmin stepping.

@@ -1,9 +1,9 @@
 # ==============================================================================
 # measure.py : converter measurements from simulated waveforms
 # ==============================================================================
-"""Transition levels, DNL, missing codes, Gray decoding, settling error and
-supply power, computed from ngspice results. Every function rejects empty,
-mismatched or non-finite input with a ValueError."""
+"""Transition levels, DNL, missing codes, Gray decoding, settling error,
+supply power and operating points, computed from ngspice results. Every
+function rejects empty, mismatched or non-finite input with a ValueError."""
 
 import math
 
@@ -391,3 +391,59 @@ def _ramp_points(times, inputs, codes, first, last, falling):
             values.append(value)
             words.append(code)
     return values, words
+
+
+# ------------------------------------------------------------------------------
+# Operating points
+# ------------------------------------------------------------------------------
+
+def read_operating_point(path):
+    """Node voltages of one ngspice operating point, from an ascii raw file
+    written by 'write' after 'op', by node name (v(n) read as n). Device
+    inner nodes (m.x1.m0#body) are kept; branch currents are dropped."""
+    with open(path) as handle:
+        lines = handle.read().splitlines()
+    header = {}
+    for line in lines:
+        if line in ("Variables:", "Values:"):
+            break
+        key, _, value = line.partition(":")
+        header[key.strip()] = value.strip()
+    if header.get("Flags") != "real" or header.get("No. Points") != "1":
+        raise ValueError(f"{path}: not a real operating point of one point")
+    if "Variables:" not in lines or "Values:" not in lines:
+        raise ValueError(f"{path}: no variables or no values")
+    count = int(header.get("No. Variables", "0"))
+    start = lines.index("Variables:") + 1
+    first = lines.index("Values:") + 1
+    names = [line.split() for line in lines[start:start + count]]
+    fields = [line.split() for line in lines[first:first + count]]
+    if count < 1 or len(names) != count or len(fields) != count:
+        raise ValueError(f"{path}: expected {count} variables and values")
+    if fields[0][:1] == ["0"]:
+        fields[0] = fields[0][1:]
+    voltages = {}
+    for index, (words, value) in enumerate(zip(names, fields)):
+        if len(words) != 3 or words[0] != str(index) or len(value) != 1:
+            raise ValueError(f"{path}: unreadable variable {index}")
+        number = float(value[0])
+        if not math.isfinite(number):
+            raise ValueError(f"{path}: {words[1]} is not finite")
+        if words[2] == "voltage":
+            name = words[1]
+            if name.lower().startswith("v(") and name.endswith(")"):
+                name = name[2:-1]
+            voltages[name] = number
+    if not voltages:
+        raise ValueError(f"{path}: no node voltage")
+    return voltages
+
+
+def nodeset_text(voltages):
+    """A .nodeset line for every circuit node of an operating point, device
+    inner nodes left out, since a netlist cannot name them."""
+    lines = [f".nodeset v({name})={value:.15e}" for name, value in voltages.items()
+             if "#" not in name]
+    if not lines:
+        raise ValueError("no circuit node to set")
+    return "\n".join(lines) + "\n"
