@@ -240,7 +240,23 @@ Table 1 lists each failure met in the circuits, its cause and its fix.
        extracted the step reads 1 LSB at tt, settling in 91 us and 90 us.
        There y1 still carries 2 LSB 60 us after the step and about 0.2 LSB
        after 80 us, a tail that the schematic did not have (own rerun with
-       y1 saved). Its node is not found yet.
+       y1 saved). Its node was then found. After the step only the 2.3 nA
+       to 2.7 nA by which y1 misses R/2 moves the y1 net about 0.4 V across
+       stage 2's dead zone. Extraction doubles that net, 146.5 fF against
+       73.0 fF on the schematic (AC run with x held at code 188), of which
+       59.1 fF is wiring on stage 1's yout and 12.8 fF on stage 2's yin. The
+       net slews at about 12.5 mV/us instead of 26 mV/us and reaches the
+       lower branch about 20 us later. The y1 tail is the current that
+       charges stage 1's side of that net, and stage 1's mirror alone
+       settles within 40 us to 60 us after an ideal step of x. yout lies on
+       the last track of its channel below the cascode row (about 21 fF),
+       and its third-metal trunk from the two standing-copy units runs
+       115 um (about 23 fF). Moving yout to the first track gave no gain in
+       the step deck, and removing every yout wire, a limit case, gave
+       0 LSB at tt with about 4 us to spare (own step deck reruns at tt).
+     - Open. The row holds at 1 LSB. A cure needs less capacitance on the
+       y1 net than the layout can give, or more drive across the dead
+       zone, such as a larger standing current.
    * - DNL of 0.99 LSB to 1.03 LSB with the drawn stages extracted
      - In the CI run of commit 3b73caf the worst codes lie at 240 to 251
        and 14 to 16 (243 +1.03 LSB at tt), and code widths there jump from
