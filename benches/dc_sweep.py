@@ -81,13 +81,17 @@ wrdata range.dat i(vx)
 
 def folds():
     """(code, weight) of the folds of stages 1 to FOLD_STAGES. A stage-n fold
-    sits at odd multiples of 256 / 2^n, and its mirror carries 2^(n-1) times
-    the current of stage 1 at the same distance, so its lag is that much
-    shorter."""
+    sits at odd multiples of 256 / 2^n. Every trimmed stage keeps the same
+    standing R/16 in its mirror near its fold, so the lag there is alike for
+    each stage and every fold has the same weight.
+
+    A fold's lag has the same sign on both ramps, because either ramp first
+    nears the fold and then leaves it, so averaging the ramps does not
+    cancel it."""
     found = []
     for stage in range(1, FOLD_STAGES + 1):
         spacing = 256 >> stage
-        found += [(spacing * odd, 1 / 2 ** (stage - 1)) for odd in range(1, 2 ** stage, 2)]
+        found += [(spacing * odd, 1.0) for odd in range(1, 2 ** stage, 2)]
     return found
 
 

@@ -571,6 +571,22 @@ Table 2 lists each failure met in the benches and the simulator.
        clean step the level is unchanged. Recomputed from the ramps of that
        run, DNL reads 0.69, 0.66 and 0.77 LSB at tt, slow_cold and
        fast_hot. dc_sweep prints the widest band as toggle_band_lsb.
+   * - Codes beside the folds of stages 2 and 3 wide on both ramps
+     - With code-density levels the worst codes at fast_hot were 224, 31,
+       192 and 63 (+0.84 LSB to +0.71 LSB), each wide on both ramps alike,
+       for example code 31 at 1.81 and 1.79 LSB (own dc_sweep run). Either
+       ramp first nears a fold and then leaves it, so a fold's lag has the
+       same sign on both and averaging does not cancel it. The ramp had
+       weighted the folds of stages 2 and 3 by a half and a quarter,
+       because their mirrors carry more current at the same distance, but
+       the standing R/16 sets the same least current in every trimmed
+       stage.
+     - Every fold of stages 1 to 3 has the same weight. An own run at
+       fast_hot then read 0.76 LSB, with 240, 15, 14 and 7 worst, and the
+       codes beside the folds of stages 2 and 3 left the six worst. Each
+       ramp took 18 % more time points, and each one-way ramp 11.1 ms
+       instead of 7.7 ms. Codes 15 and 240 lie beside folds of stage 4,
+       which the ramp does not slow for.
    * - Codes 1 to 85 placed at the start of a ramp
      - The segment began at its operating point, whose comparator state read
        code 85 for the first samples (own dc_sweep run at tt, schematic).

@@ -36,7 +36,7 @@ def test_folds_of_the_first_three_stages():
     codes = sorted(code for code, _ in dc_sweep.folds())
     assert codes == [32, 64, 96, 128, 160, 192, 224]
     weights = dict(dc_sweep.folds())
-    assert weights[128] == 1 and weights[64] == 0.5 and weights[32] == 0.25
+    assert weights[128] == weights[64] == weights[32] == 1.0
 
 
 def test_rate_changes_gradually_everywhere():
@@ -49,7 +49,8 @@ def test_rate_changes_gradually_everywhere():
 def test_rate_is_symmetric_about_the_stage_one_fold():
     for distance in (0.3, 2.0, 7.5, 40.0, 100.0):
         assert dc_sweep.lsb_time(128 - distance) == pytest.approx(dc_sweep.lsb_time(128 + distance))
-    assert dc_sweep.lsb_time(128) > dc_sweep.lsb_time(64) > dc_sweep.lsb_time(32)
+    for fold in (32, 64, 128):
+        assert dc_sweep.lsb_time(fold) > 4 * dc_sweep.lsb_time(fold + 16)
 
 
 # ------------------------------------------------------------------------------
@@ -90,11 +91,11 @@ def test_pieces_are_long_only_where_the_rate_is_flat():
                 for _, v in knots[1:-1]]
     steps = [max(b / a, a / b) for a, b in zip(rates, rates[1:])]
     assert max(s for s, d in zip(steps, distance) if d > 4) < 1.04
-    assert max(s for s, d in zip(steps, distance) if d > 1.5) < 1.10
+    assert max(s for s, d in zip(steps, distance) if d > 1.5) < 1.12
     widths = [(b[1] - a[1]) / LSB for a, b in zip(knots, knots[1:])]
     near = [w for (t, v), w in zip(knots, widths) if 1 < abs((v - LOW) / LSB - 128) < 3]
     far = [w for (t, v), w in zip(knots, widths) if 40 < (v - LOW) / LSB < 50]
-    assert max(near) <= 0.25 + 1e-9 and min(far) >= 1.0
+    assert max(near) <= 0.25 + 1e-9 and min(far) >= 0.5 - 1e-9 and max(far) >= 2.0 - 1e-9
 
 
 def test_piece_straddling_a_fold_stays_short(stage_one_only):

@@ -100,8 +100,10 @@ branch inverts its excess through a weak-inversion NMOS diode and copy of
 4 um2 each (doc/design_notes.rst). Both rows stand in signoff/pending.
 
 The DC sweep ramps at 20 us per LSB plus 64 us per LSB divided by the
-distance in LSB from each fold of stages 1 to 3, weighted by that stage's
-current, so the chain's lag in LSB changes gradually from code to code. The
+distance in LSB from each fold of stages 1 to 3, so the chain's lag in LSB
+changes gradually from code to code. Every fold has the same weight,
+because each trimmed stage keeps the same standing current near its fold,
+and a fold's lag has the same sign on both ramps. The
 ramp's pieces grow from 0.25 LSB to 2 LSB where the rate is nearly flat,
 because every knot restarts the simulator's step. It runs with the stored
 trims held static, in two segments side by side, each held 1 ms at its
