@@ -272,17 +272,23 @@ Table 1 lists each failure met in the circuits, its cause and its fix.
        Two causes were then told apart. Most of the erratic widths came
        from the last one or two bits toggling across a transition and from
        how the bench read them (Table 2, "DNL read at the lower edge of a
-       toggling band"). The rest is alike on both ramps, so it is not lag.
-       In an own dc_sweep run at tt code 15 is 1.95 LSB wide on the rising
-       ramp and 1.52 LSB on the falling one, code 14 0.58 and 0.20 LSB, code
-       240 1.53 and 1.91 LSB and code 241 0.20 and 0.78 LSB. These are
-       transitions of the last bit one code from a fold of stage 4 (16 and
-       240), and codes 31, 63, 192 and 224 beside the folds of stages 2 and
-       3 read the same way.
-     - The bench reads code-density levels. The static part near the folds
-       of stages 2 to 4, 0.5 LSB to 0.7 LSB, is open and sets the stretch
-       row dnl_tight. The toggling itself is a real behaviour of the
-       output, up to 1.5 LSB wide at tt, and is open too.
+       toggling band"). The rest is alike on both ramps. In an own dc_sweep
+       run at tt code 15 is 1.95 LSB wide on the rising ramp and 1.52 LSB
+       on the falling one, code 14 0.58 and 0.20 LSB, code 240 1.53 and
+       1.91 LSB and code 241 0.20 and 0.78 LSB. These are transitions of
+       the last bit one code from a fold of stage 4 (16 and 240), and codes
+       31, 63, 192 and 224 beside the folds of stages 2 and 3 read the same
+       way. Near a fold the lag has the same sign on both ramps, and the
+       codes beside the folds of stages 2 and 3 were lag of the bench
+       (Table 2, "Codes beside the folds of stages 2 and 3 wide on both
+       ramps").
+     - The bench reads code-density levels and slows alike at every fold
+       of stages 1 to 3. Codes 15 and 240, 0.7 LSB to 0.76 LSB, are open.
+       They lie beside folds of stage 4, which has no standing current and
+       which the ramp does not slow for, so they may be lag too, but no run
+       has told. They set the stretch row dnl_tight. The toggling itself is
+       a real behaviour of the output, up to 2.1 LSB wide at fast_hot, and
+       is open too.
    * - Comparator threshold of 61.8 pA in one mismatch sample
      - In the CI run of commit 3b73caf stage_mc reads the fold from the
        output current's minimum on the extracted cell. Sample 3 reads
