@@ -709,6 +709,13 @@ come from where the codes lie, and no bench isolates them one by one.
        code 14 was the second worst in an earlier own run at fast_hot, so
        the error lies in stages 2 onward rather than in the follower.
 
+With stages 1 to 3 extracted, code-density levels and every fold of stages
+1 to 3 slowed alike, the CI run of commit 55ff31b reads 240 +0.68 and 241
+-0.61 LSB worst at tt, 240 +0.63 and 241 -0.52 LSB at slow_cold, and 240
++0.76 and 15 +0.75 LSB at fast_hot. Codes 15 and 240 lie beside folds of
+stage 4 (Table 1, "DNL of 0.99 LSB to 1.03 LSB with the drawn stages
+extracted").
+
 4. Layout of cmd_stage_trim
 ===========================
 

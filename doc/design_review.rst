@@ -172,7 +172,11 @@ Table 1 lists each finding, its fix and the test or run that covers it.
        schematic, took 38 minutes and 302.5 CPU-minutes on 8 cores. The CI
        run of commit 3b73caf, with stages 1 to 3 extracted, took 81
        minutes and 448.1 CPU-minutes, because each calibration grew to 18
-       to 25 CPU-minutes and each DC sweep to 39 to 46. Not held.
+       to 25 CPU-minutes and each DC sweep to 39 to 46. With calibrations
+       from the operating point, fewer ramp knots and seeded noise
+       analyses, the CI run of commit 55ff31b took 38 minutes and 305.8
+       CPU-minutes. Held for the 45-minute limit, not for the aim of 240
+       CPU-minutes.
    * - R15
      - moderate
      - No macro top netlist.
@@ -213,16 +217,22 @@ Table 1 lists each finding, its fix and the test or run that covers it.
      - dc_sweep prints its six worst codes and the hysteresis at every
        corner. On the schematic the CI run of commit 7e202aa read 0.39,
        0.34 and 0.48 LSB, explained in doc/design_notes.rst (Table 3). With
-       stages 1 to 3 extracted the CI run of commit 3b73caf reads 1.03,
+       stages 1 to 3 extracted the CI run of commit 3b73caf read 1.03,
        0.99 and 1.01 LSB, with erratic code widths at codes 240 to 251 and
-       14 to 16 whose cause is not confirmed. Not held with the drawn
-       stages.
+       14 to 16. Those came from bits toggling across a transition, read at
+       the band's lower edge, and from the lag beside the folds of stages 2
+       and 3, which has the same sign on both ramps. With code-density
+       levels and every fold slowed alike, the CI run of commit 55ff31b
+       reads 0.68, 0.63 and 0.76 LSB, worst at codes 240, 241 and 15 beside
+       folds of stage 4, whose cause is not confirmed. Held for the 0.9 LSB
+       row, not for the 0.5 LSB stretch row.
    * - R20
      - serious
      - The CPU budget summed past 300 CPU-minutes before faults and model.
      - Budget rebuilt from measured times.
-     - README table of each bench's CPU minutes from the CI run.
-       Not held (see R14).
+     - README table of each bench's CPU minutes from the CI run. The CI
+       run of commit 55ff31b printed 296.9 CPU-minutes from the benches
+       and 305.8 in all (R14). Not held for the aim of 240.
    * - R21
      - serious
      - A model answering with the settled bit cannot see the schedule.
@@ -238,5 +248,5 @@ Table 1 lists each finding, its fix and the test or run that covers it.
      - dc_sweep at every corner with the inverse-distance rate, and the
        follower regulating 0.1 V below the range. The CI run of commit
        7e202aa met DNL 0.5 LSB at every corner on the schematic. The rate
-       steps are gone, but with the drawn stages extracted DNL reads up to
-       1.03 LSB (R19). Held for the bench, not for the figure.
+       steps are gone. With the drawn stages extracted the CI run of commit
+       55ff31b reads at most 0.76 LSB (R19). Held for the 0.9 LSB row.

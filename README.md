@@ -28,33 +28,29 @@ point for one cycle, then holds it four cycles before the read.
 
 Table 1 gives each row of the specification and the project's own rows with
 its figure at each corner. Every figure comes from the whole run of `.ci/run`
-on a fresh clone of commit 3b73caf (`signoff run signoff/cmd_adc.toml`, and
+on a fresh clone of commit 55ff31b (`signoff run signoff/cmd_adc.toml`, and
 the three rows of the drawn stage from `signoff run
 signoff/cmd_stage_trim.toml`). Stages 1 to 3 are drawn and simulated as
 extracted, and the other cells are on the schematic with estimated wire
-loads. That run failed on the rows dnl, typ_dnl, threshold_mismatch,
-follower_phase_margin and decision_noise. All but follower_phase_margin now
-stand in signoff/pending with these figures. The follower_loop bench had
-misplaced its bottom target after a false point of its own DC sweep, and it
-is mended (doc/design_notes.rst, Table 1). The commit that lists them has
-not had a whole CI run.
+loads. Both configurations ended SIGNOFF OPEN, and every row that failed
+stands in signoff/pending.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
 | typ_missing_codes (codes) | at most 0 | 0 |  |  | met, stages 1 to 3 extracted |
-| typ_dnl (LSB) | at most 0.9 | 1.030 |  |  | missed, pending |
+| typ_dnl (LSB) | at most 0.9 | 0.679 |  |  | met, stages 1 to 3 extracted |
 | missing_codes (codes) | at most 0 | 0 | 0 | 0 | met, stages 1 to 3 extracted |
-| dnl (LSB) | at most 0.9 | 1.030 | 0.987 | 1.007 | missed, pending |
-| dnl_tight (LSB, stretch) | at most 0.5 | 1.030 | 0.987 | 1.007 | missed, gates nothing |
-| ready (ms) | at most 6 | 5.565 | 5.565 | 5.566 | met, stages 1 to 3 extracted |
+| dnl (LSB) | at most 0.9 | 0.679 | 0.630 | 0.760 | met, stages 1 to 3 extracted |
+| dnl_tight (LSB, stretch) | at most 0.5 | 0.679 | 0.630 | 0.760 | missed, gates nothing |
+| ready (ms) | at most 6 | 5.627 | 5.627 | 5.628 | met, stages 1 to 3 extracted |
 | startup (us) | at most 1000 | 676 | 505 | 882 | met, stages 1 to 3 extracted |
 | step_settling (LSB) | at most 1 | 1 | 0 | 1 | met, stages 1 to 3 extracted, no margin at tt and fast_hot |
 | power (uW, at 37 C and 1.8 V) | at most 14 | 3.69 | 3.70 | 3.68 | met, stages 1 to 3 extracted |
 | noise (mV) | at most 0.78 | 0.240 | 0.291 |  | met, stages 1 to 3 extracted |
-| follower_phase_margin (deg) | at least 45 | 72.6 | 72.1 | no loop found | missed at fast_hot by a false point of the bench's sweep, bench mended |
+| follower_phase_margin (deg) | at least 45 | 72.6 | 72.1 | 73.5 | met (schematic, the loop holds no drawn cell) |
 | bias_phase_margin (deg, project row) | at least 45 | 70.7 | 66.6 | 72.4 | met, stages 1 to 3 extracted |
 | overload_codes (codes, project row) | at most 0 | 0 | 0 | 0 | met, stages 1 to 3 extracted |
-| decision_noise (%, project row) | at most 0.09 | 0.033 | timed out | 0.034 | not measured at slow_cold, pending |
+| decision_noise (%, project row) | at most 0.09 | 0.033 | 0.032 | 0.034 | met, stages 1 to 3 extracted |
 | stage1_gain_error (%, worst of 30 samples) | at most 0.4 | 0.241 | | | met, stages 1 to 3 extracted |
 | threshold_mismatch (pA, 12 samples, project row) | at most 25 | 61.8 | | | missed, pending |
 | raw_gain_mismatch (%, 12 samples, project row) | at most 0.5 | 14.9 | | | missed, pending |
@@ -65,11 +61,13 @@ not had a whole CI run.
 | logic_bench, logic_reset | at most 0 | 0 | | | met in Icarus |
 | flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built, pending |
 
-The DC sweep's worst codes lie at 240 to 251 and 14 to 16 at every corner
-(243 +1.03 LSB at tt, 243 +0.99 LSB at slow_cold, 244 +1.01 LSB at fast_hot),
-where each ramp alone shows erratic code widths. On the schematic the same
-chain read 0.23 LSB to 0.39 LSB in own dc_sweep runs. doc/design_notes.rst
-(Table 1) gives what is known of the cause.
+The DC sweep's worst codes in the same run are 240 (+0.68 LSB) and 241 at
+tt, 240 (+0.63 LSB) and 241 at slow_cold, and 240 (+0.76 LSB) and 15 at
+fast_hot, beside folds of stage 4. The last bits toggle across some
+transitions, over at most 1.13 LSB of input at tt and slow_cold and
+2.12 LSB at fast_hot (code 251). doc/design_notes.rst (Table 1 and Table 2)
+gives the causes known so far. The ready time grew by two cycles to about
+5.63 ms, because the controller's wait is now 37 cycles.
 
 The overload bench holds codes 0 and 255 with the input 0.2 V beyond each
 end of the range. In the same run x clamped at 1.09 R to 1.10 R above the
@@ -85,6 +83,9 @@ Each stage's mirror diode carries a standing R/16 from a sink unit, and two
 units take its doubled copy off the output, so the mirror stays fast near
 every fold. The step bench reads 1 LSB 100 us after the step at tt and
 fast_hot and 0 LSB at slow_cold, settling within 1.5 LSB in 69 us to 97 us.
+Extraction doubles the y1 net to about 147 fF, and only the 2.3 nA to 2.7 nA
+by which y1 misses R/2 moves it across stage 2's dead zone, so the row holds
+with no margin at tt and fast_hot.
 
 The stage bench decides a 31 pA overdrive from either previous state with
 the preset acting. In the same run, on the extracted cmd_stage_trim, the
@@ -94,7 +95,10 @@ the 122 us hold.
 
 The mismatch run stage_mc (12 fixed-seed samples at tt) now reads the fold
 from the output current of the extracted cmd_stage_trim. One sample reads a
-threshold of 61.8 pA and the other eleven at most 18.5 pA. The untrimmed
+threshold of 61.8 pA and the other eleven at most 18.5 pA. In that sample
+the summing node moves only 0.14 mV per pA at the fold, against 1.3 to
+1.6 mV per pA in the others, so a comparator offset of 8.5 mV reads as
+60 pA. The untrimmed
 gains of stages 4 to 7 miss their 0.5 % budget by far, because the upper
 branch inverts its excess through a weak-inversion NMOS diode and copy of
 4 um2 each (doc/design_notes.rst). Both rows stand in signoff/pending.
@@ -161,39 +165,40 @@ make test
 ```
 
 CI runs `.ci/run`, which calls `make setup` and `make test` and prints its
-wall and CPU minutes at the end. The run of Table 1 took 81 minutes on 8
-cores and 448.1 CPU-minutes, past the limit of 45 minutes, and exited with a
-failure. Its last bench, decision_noise at slow_cold, ran into its 30-minute
-time-out against 2.8 CPU-minutes in the run of commit 7e202aa. The CI run of commit
-7e202aa, all on the schematic, took 38 minutes and 302.5 CPU-minutes. With
-stages 1 to 3 extracted, each calibration costs 18 to 25 CPU-minutes and
-each DC sweep 39 to 46 (Table 3), so the aim of 240 CPU-minutes and the
-45-minute limit are both missed.
+wall and CPU minutes at the end. The run of Table 1 took 38 minutes on 8
+cores and 305.8 CPU-minutes, within the 45-minute limit and above the aim
+of 240 CPU-minutes. The run of commit 3b73caf took 81 minutes and 448.1
+CPU-minutes. Three changes took most of that away. Calibrations for
+dc_sweep, step and power start from the operating point instead of the
+supply ramp, the DC sweep's ramp has fewer knots, and noise and
+decision_noise seed .noise with operating points solved under KLU
+(doc/design_notes.rst, Table 2).
 
 Table 3 gives the CPU minutes of each command bench at each corner in the
 run of Table 1, as each bench printed it (`python3 tools/cpu_table.py
-build/signoff/cmd_adc`). Benches that print no figure show a dash, and
-decision_noise at slow_cold timed out. The power bench runs at 37 C and
-1.8 V under each corner's process, in folders that the tool does not read,
-and printed 20.8, 17.7 and 25.1 CPU-minutes.
+build/signoff/cmd_adc`). The power bench's runs at 37 C and 1.8 V count
+under their corner, and trim_mc adds up its 30 samples. Benches that print
+no figure (plain decks and the Icarus tests) show a dash. The rest of the
+305.8 CPU-minutes went to stage_mc, the stage bench, the Icarus tests,
+synthesis and the layout checks.
 
 | bench | tt | slow_cold | fast_hot |
 |---|---|---|---|
-| bias_loop | - | - | - |
-| dc_sweep | 39.3 | 44.9 | 45.5 |
-| decision_noise | 3.2 | timed out | 4.6 |
-| follower_loop | - | - | - |
+| bias_loop | 1.6 | 3.0 | 2.0 |
+| dc_sweep | 27.1 | 35.3 | 31.0 |
+| decision_noise | 2.4 | 2.3 | 2.4 |
+| follower_loop | 2.4 | 1.8 | 2.4 |
 | logic_bench | - |  |  |
 | logic_reset | - |  |  |
-| noise | 1.2 | 11.7 |  |
-| overload | 5.4 | 6.8 | 6.0 |
-| power |  |  |  |
-| powerup | 17.9 | 17.7 | 25.4 |
+| noise | 0.9 | 1.4 |  |
+| overload | 4.2 | 5.4 | 4.8 |
+| power | 9.9 | 10.3 | 10.6 |
+| powerup | 15.9 | 14.9 | 18.2 |
 | stage_mc | - |  |  |
-| startup | - | - | - |
-| step | 20.1 | 16.7 | 20.8 |
-| trim_mc | - |  |  |
-| total printed | 287.2 | | |
+| startup | 9.0 | 5.5 | 16.3 |
+| step | 9.2 | 10.0 | 9.7 |
+| trim_mc | 26.9 (30 runs) |  |  |
+| total printed | 296.9 | | |
 
 A third command runs the crossing corners of crossings/cmd_crossings.toml,
 which CI does not run. It runs the startup, follower_loop, bias_loop and
