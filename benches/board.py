@@ -606,11 +606,11 @@ def print_trims(prefix="found"):
 # Calibration
 # ------------------------------------------------------------------------------
 
-SUPPLY_RAMP = 10e-6
-CROSSING_V  = 1.6
-RESET_DELAY = 0.2e-3
-READY_LIMIT = 6.5e-3
-POWERUP_STEP = 5e-6
+SUPPLY_RAMP      = 10e-6
+CROSSING_V       = 1.6
+RESET_DELAY      = 0.2e-3
+READY_LIMIT      = 6.5e-3
+CALIBRATION_STEP = 5e-6
 
 
 def calibrate(corner, core=None, vin=0.8, from_supply=True):
@@ -642,7 +642,7 @@ def calibrate(corner, core=None, vin=0.8, from_supply=True):
 .control
 save v(vdd) v(ready) {" ".join(f"v(trim{s}_{b})" for s in (1, 2, 3) for b in range(6))}
 stop when v(ready) > {corner.vdd / 2}
-tran {POWERUP_STEP} {READY_LIMIT} {start}
+tran {CALIBRATION_STEP} {READY_LIMIT} {start}
 let ready_at = time[length(time) - 1]
 echo "ready_at_s = $&ready_at"
 let ready_level = v(ready)[length(time) - 1]
