@@ -233,10 +233,19 @@ def segment_levels(corner, path, corners, owned):
             set(seen_up), set(seen_down), x_line, {k: bands[k - 1] for k in owned})
 
 
-def main():
-    corner = board.Corner()
-    codes, _ = board.calibrate(corner, from_supply=False)
+class Sweep:
+    """Figures of one calibrated two-way sweep, kept for the benches that
+    compare against it."""
+
+
+def transistor_sweep(corner):
+    """Calibrate, then ramp the whole chain both ways in segments side by
+    side; returns a Sweep with the trims, the range, the levels of both
+    ramps, the segment plans and the logs."""
+    found = Sweep()
+    found.codes, _ = board.calibrate(corner, from_supply=False)
     low, high = follower_range(corner)
+    found.low, found.high = low, high
     lsb = (high - low) / 256
 
     groups = board.transistor_groups([corner.netlist,
@@ -250,11 +259,12 @@ def main():
         stop = low + (cut + LEAD_LSB) * lsb
         corners = both_ramps(ramp_knots(start, stop, low, lsb), START_HOLD)
         settle = board.code_centre(low, high, HEADROOM_AT[index])
-        decks[f"ramp{index}"] = ramp_deck(corner, codes, start, corners, settle, names,
+        decks[f"ramp{index}"] = ramp_deck(corner, found.codes, start, corners, settle, names,
                                           HEADROOM_AT[index])
         plans[f"ramp{index}"] = (corners, range(first, cut + 1))
         first = cut + 1
-    logs = board.run_all(corner, decks, minutes=80)
+    found.plans, found.groups = plans, groups
+    found.logs = board.run_all(corner, decks, minutes=80)
 
     rising, falling, seen_up, seen_down, x_line, bands = {}, {}, set(), set(), [], {}
     for name, (corners, owned) in plans.items():
@@ -266,15 +276,26 @@ def main():
         seen_up |= reached_up
         seen_down |= reached_down
         x_line += samples
-    rising = [rising[k] for k in range(1, 256)]
-    falling = [falling[k] for k in range(1, 256)]
-    levels = [(a + b) / 2 for a, b in zip(rising, falling)]
+    found.rising = [rising[k] for k in range(1, 256)]
+    found.falling = [falling[k] for k in range(1, 256)]
+    found.levels = [(a + b) / 2 for a, b in zip(found.rising, found.falling)]
+    found.bands, found.seen_up, found.seen_down = bands, seen_up, seen_down
+    found.x_line = sorted(x_line)
+    found.lsb = lsb
+    return found
+
+
+def main():
+    corner = board.Corner()
+    found = transistor_sweep(corner)
+    codes, lsb, groups, logs = found.codes, found.lsb, found.groups, found.logs
+    rising, falling, levels, bands = found.rising, found.falling, found.levels, found.bands
+    seen_up, seen_down, x_line = found.seen_up, found.seen_down, found.x_line
     errors = measure.dnl(levels)
     # A code is missing where the averaged ramps give it no width, or where
     # neither ramp reached it; a glitch on one ramp alone does not count.
     unseen = set(measure.missing_codes(seen_up)) & set(measure.missing_codes(seen_down))
     missing = sorted(unseen | {code for code, error in enumerate(errors, 1) if error <= -1})
-    x_line.sort()
     range_low, range_high = measure.range_ends([v for v, _ in x_line], [i for _, i in x_line], board.R)
     hysteresis = [abs(a - b) / lsb for a, b in zip(rising, falling)]
     order = sorted(range(len(errors)), key=lambda k: -abs(errors[k]))
