@@ -10,7 +10,6 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "logic"))
 import icarus       # noqa: E402
-import logic_bench  # noqa: E402
 import logic_power  # noqa: E402
 import logic_reset  # noqa: E402
 
@@ -59,26 +58,26 @@ GARBLED = [
 
 
 # ------------------------------------------------------------------------------
-# Logic bench
+# Icarus test logs
 # ------------------------------------------------------------------------------
 
-def test_bench_reads_a_clean_log():
-    assert logic_bench.failures(SEARCH_GOOD, 0) == 0
+def test_summary_reads_a_clean_log():
+    assert icarus.summary(SEARCH_GOOD, 0) == (2, 0)
 
 
-def test_bench_counts_one_failure():
-    assert logic_bench.failures(SEARCH_ONE_FAILURE, 1) == 1
+def test_summary_counts_one_failure():
+    assert icarus.summary(SEARCH_ONE_FAILURE, 1) == (1, 1)
 
 
 @pytest.mark.parametrize("log", GARBLED)
-def test_bench_rejects_a_garbled_log(log):
+def test_summary_rejects_a_garbled_log(log):
     with pytest.raises(icarus.TestError):
-        logic_bench.failures(log)
+        icarus.summary(log)
 
 
-def test_bench_rejects_a_crash_behind_a_clean_summary():
+def test_summary_rejects_a_crash_behind_a_clean_summary():
     with pytest.raises(icarus.TestError):
-        logic_bench.failures(SEARCH_GOOD, 1)
+        icarus.summary(SEARCH_GOOD, 1)
 
 
 # ------------------------------------------------------------------------------
@@ -194,3 +193,24 @@ def test_state_pins_run_from_ready_to_trim1_bit_0():
     names = logic_power.state_pins()
     assert names[:5] == ["ready", "cal", "preset4", "preset3", "preset2"]
     assert names[-1] == "trim1_0" and len(names) == 34
+
+
+def test_flow_names_are_escaped_in_the_replay():
+    flops = [("x3", "u_ctrl.half[1]$_DFFE_PN0P_", "sky130_fd_sc_hd__dfrtp_2", "net40"),
+             ("x4", "_301_", "sky130_fd_sc_hd__dfrtp_1", "trim_4")]
+    lines = logic_power.show_lines(flops).splitlines()
+    assert lines[0].strip() == 'show("u_ctrl.half[1]$_DFFE_PN0P_", dut.\\u_ctrl.half[1]$_DFFE_PN0P_ .Q);'
+    assert lines[1].strip() == 'show("_301_", dut._301_.Q);'
+
+
+def test_initial_conditions_follow_the_instance_path():
+    flops = logic_power.read_flops(FLOP_MAP)
+    lines = logic_power.initial_conditions(flops, {"_301_": 1, "_330_": 0}, 1.8,
+                                           "xadc.xlogic").splitlines()
+    assert lines[0] == ".ic v(xadc.xlogic.x12.a_1108_47#)=1.8 v(xadc.xlogic.x12.a_1283_21#)=0"
+
+
+def test_larger_flip_flops_share_the_storage_nodes_of_size_one():
+    for size in (2, 4):
+        assert (logic_power.STORAGE[f"sky130_fd_sc_hd__dfrtp_{size}"]
+                == logic_power.STORAGE["sky130_fd_sc_hd__dfrtp_1"])
