@@ -142,7 +142,7 @@ cosim-smoke: rtl
 	    END { exit !(found && ok) }' build/logic/cosim_smoke.log
 
 clean:
-	rm -rf build/rtl build/synth build/logic build/gds
+	rm -rf build/rtl build/synth build/logic build/gds build/flow
 
 # ------------------------------------------------------------------------------
 # Layout
@@ -165,11 +165,61 @@ doc/cmd_stage_trim_layout.png: build/gds/cmd_stage_trim.gds tools/plot_layout.py
 	$(KLAYOUT_PYTHON) tools/plot_layout.py $< $@
 
 # ------------------------------------------------------------------------------
+# OpenROAD flow
+# ------------------------------------------------------------------------------
+
+# Run the kit's stock flow with every output under build/flow. Start each run
+# afresh, because the flow skips a step whose output is newer than its inputs
+# and the hooks are not among them. Keep TMPDIR short for abc, as above.
+FLOW_CONFIG  = flow/cmd_logic/config.mk
+FLOW_SOURCES = $(FLOW_CONFIG) flow/cmd_logic/constraint.sdc flow/cmd_logic/names.tcl \
+               flow/cmd_logic/corners.tcl
+FLOW_WORK    = build/flow
+FLOW_RESULTS = $(FLOW_WORK)/results/sky130hd/cmd_logic/base
+FLOW_REPORTS = $(FLOW_WORK)/reports/sky130hd/cmd_logic/base
+FLOW_NETLIST = $(FLOW_RESULTS)/6_final.v
+
+# Drop cells with no function, such as taps and fill, from the SPICE netlist
+PHYSICAL_CELLS = sky130_fd_sc_hd__tapvpwrvgnd_* sky130_fd_sc_hd__fill_* sky130_fd_sc_hd__decap_*
+
+.PHONY: flow
+
+flow: build/flow/cmd_logic.spice
+
+$(FLOW_NETLIST) $(FLOW_REPORTS)/6_corner_slack.rpt &: $(RTL) $(FLOW_SOURCES)
+	rm -rf $(FLOW_WORK)/logs $(FLOW_WORK)/objects $(FLOW_WORK)/reports $(FLOW_WORK)/results
+	@mkdir -p $(FLOW_WORK)
+	@echo "flow: stock OpenROAD flow on cmd_logic, log in $(FLOW_WORK)/flow.log"
+	@started=$$(date +%s); \
+	if ! TMPDIR=/tmp $(MAKE) --no-print-directory -C $(FLOW_HOME) \
+	        DESIGN_CONFIG=$(CURDIR)/$(FLOW_CONFIG) WORK_HOME=$(CURDIR)/$(FLOW_WORK) finish \
+	        > $(FLOW_WORK)/flow.log 2>&1; then \
+	    tail -n 30 $(FLOW_WORK)/flow.log; echo "flow: FAILED"; exit 1; \
+	fi; \
+	echo "flow: done in $$(( $$(date +%s) - started )) s"
+
+# Read the flow's netlist against the kit's Liberty, which gives pin directions
+FLOW_JSON_SCRIPT = \
+	read_liberty -lib $(CELLS_LIB); \
+	read_verilog $(FLOW_NETLIST); \
+	hierarchy -check -top cmd_logic; \
+	write_json build/flow/cmd_logic.json
+
+build/flow/cmd_logic.json: $(FLOW_NETLIST)
+	TMPDIR=/tmp yosys -q -l build/flow/netlist.log -p '$(FLOW_JSON_SCRIPT)'
+
+build/flow/cmd_logic.spice build/flow/cmd_logic_cells.spice build/flow/cmd_logic_flops.txt &: \
+        build/flow/cmd_logic.json tools/replay/netlist_spice.py
+	$(PYTHON) tools/replay/netlist_spice.py build/flow/cmd_logic.json $(CELLS_SPICE) cmd_logic \
+	    build/flow/cmd_logic.spice --cells build/flow/cmd_logic_cells.spice \
+	    --flops build/flow/cmd_logic_flops.txt --physical $(foreach cell,$(PHYSICAL_CELLS),'$(cell)')
+
+# ------------------------------------------------------------------------------
 # Set-up, tests and sign-off
 # ------------------------------------------------------------------------------
 
 CONFIGS = signoff/cmd_adc.toml signoff/cmd_stage_trim.toml
-TOOLS   = ngspice iverilog vvp yosys signoff
+TOOLS   = ngspice iverilog vvp yosys openroad klayout signoff
 
 .PHONY: setup tools pytest signoff test
 
@@ -181,6 +231,7 @@ tools:
 	    command -v $$tool >/dev/null || { echo "setup: $$tool is missing"; exit 1; }; \
 	done
 	@test -d "$(PDK_ROOT)/sky130A" || { echo "setup: PDK_ROOT has no sky130A"; exit 1; }
+	@test -d "$(FLOW_HOME)/platforms/sky130hd" || { echo "setup: FLOW_HOME has no sky130hd platform"; exit 1; }
 	@test -f /usr/local/lib/ngspice/ivlng.so || { echo "setup: ngspice has no Icarus shim"; exit 1; }
 
 pytest:
@@ -189,7 +240,7 @@ pytest:
 # Run every configuration side by side, each into its own log, then print the
 # logs in turn and fail if any verdict failed. The small configurations fill
 # the cores that the long benches of cmd_adc leave idle near its end.
-signoff: setup rtl synth layout
+signoff: setup rtl synth layout flow
 	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
 	    name=$$(basename $$config .toml); \
@@ -238,3 +289,33 @@ crossings:
 	    count=$$(ls build/crossings/*/*.status | wc -l); \
 	    echo "crossings: [$$count/'"$$total"'] $$0 at $$1 ends with status $$(cat $$run.status)"'
 	$(PYTHON) tools/crossing_table.py $(CROSSING_CONFIG) build/crossings build/crossings/results.md
+
+# ------------------------------------------------------------------------------
+# Model records, outside CI
+# ------------------------------------------------------------------------------
+
+# Records of the behavioural model over 200 fixed-seed chips and ten sine
+# frequencies, written to build/model/. MODEL_CHIP may name a fitted chip,
+# such as the chip.json that the model bench leaves in its folder. model-plots
+# draws the records already written into doc/
+MODEL_RECORDS = build/model
+MODEL_CHIPS   ?= 200
+
+.PHONY: model-records model-linearity model-frequency model-calibration model-plots
+
+model-records: model-linearity model-frequency model-calibration
+
+model-linearity:
+	@mkdir -p $(MODEL_RECORDS)
+	$(PYTHON) -m model.records linearity $(MODEL_RECORDS) --chips $(MODEL_CHIPS)
+
+model-frequency:
+	@mkdir -p $(MODEL_RECORDS)
+	$(PYTHON) -m model.records frequency $(MODEL_RECORDS)
+
+model-calibration:
+	@mkdir -p $(MODEL_RECORDS)
+	$(PYTHON) -m model.records calibration $(MODEL_RECORDS) --chips $(MODEL_CHIPS)
+
+model-plots:
+	$(PYTHON) tools/plot_model.py $(MODEL_RECORDS) doc

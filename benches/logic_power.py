@@ -2,10 +2,10 @@
 # ==============================================================================
 # logic_power.py : logic supply power after ready, on transistors
 # ==============================================================================
-"""Brings the synthesised controller and translator to their state after a
-calibration that ends at given trim codes, then simulates them in kit cells
-on the 32.768 kHz clock and averages the logic's supply current over whole
-clock periods.
+"""Brings the controller and translator, as the OpenROAD flow left them, to
+their state after a calibration that ends at given trim codes, then
+simulates them in kit cells on the 32.768 kHz clock and averages the logic's
+supply current over whole clock periods.
 
 The calibration is replayed on the gate-level netlist in Icarus, with the
 kit's cell models, on a 1 MHz bench clock. Every flip-flop's state three
@@ -39,10 +39,10 @@ import board    # noqa: E402
 import icarus   # noqa: E402
 import measure  # noqa: E402
 
-NETLIST  = os.path.join("build", "synth", "cmd_logic.spice")
-CELLS    = os.path.join("build", "synth", "cmd_logic_cells.spice")
-FLOPS    = os.path.join("build", "synth", "cmd_logic_flops.txt")
-GATES    = os.path.join("build", "synth", "cmd_logic.v")
+NETLIST  = os.path.join("build", "flow", "cmd_logic.spice")
+CELLS    = os.path.join("build", "flow", "cmd_logic_cells.spice")
+FLOPS    = os.path.join("build", "flow", "cmd_logic_flops.txt")
+GATES    = os.path.join("build", "flow", "results", "sky130hd", "cmd_logic", "base", "6_final.v")
 REPLAY   = os.path.join("benches", "logic", "replay_tb.sv")
 KIT_VLOG = os.path.join(os.environ.get("PDK_ROOT", ""), "sky130A", "libs.ref", "sky130_fd_sc_hd",
                         "verilog")
@@ -75,11 +75,17 @@ STEP_S = 5e-6
 
 # Storage nodes of each kit flip-flop, True where the node equals Q. Both
 # latch nodes of the slave are set, because one alone lets the operating
-# point settle the latch either way.
+# point settle the latch either way. The flow sizes some flip-flops up, and
+# each size of the kit keeps the node names of size 1.
+DFRTP_NODES = (("a_1108_47#", True), ("a_1283_21#", False))
+DFSTP_NODES = (("a_1032_413#", True), ("a_1182_261#", False), ("a_1602_47#", False))
 STORAGE = {
-    "sky130_fd_sc_hd__dfrtp_1": (("a_1108_47#", True), ("a_1283_21#", False)),
-    "sky130_fd_sc_hd__dfstp_1": (("a_1032_413#", True), ("a_1182_261#", False),
-                                 ("a_1602_47#", False)),
+    "sky130_fd_sc_hd__dfrtp_1": DFRTP_NODES,
+    "sky130_fd_sc_hd__dfrtp_2": DFRTP_NODES,
+    "sky130_fd_sc_hd__dfrtp_4": DFRTP_NODES,
+    "sky130_fd_sc_hd__dfstp_1": DFSTP_NODES,
+    "sky130_fd_sc_hd__dfstp_2": DFSTP_NODES,
+    "sky130_fd_sc_hd__dfstp_4": DFSTP_NODES,
 }
 
 
@@ -152,9 +158,17 @@ def read_flops(text):
     return flops
 
 
+def verilog_name(name):
+    """A plain identifier as it is, any other name escaped."""
+    if re.fullmatch(r"[A-Za-z_][A-Za-z0-9_$]*", name):
+        return name
+    return "\\" + name + " "
+
+
 def show_lines(flops):
     """flops.svh: one show() a flip-flop, by its cell name in the netlist."""
-    return "".join(f'        show("{cell}", dut.{cell}.Q);\n' for _, cell, _, _ in flops)
+    return "".join(f'        show("{cell}", dut.{verilog_name(cell)}.Q);\n'
+                   for _, cell, _, _ in flops)
 
 
 def read_replay(log, flops, codes):
@@ -225,14 +239,15 @@ def replay(folder, codes, flops):
 # Deck
 # ------------------------------------------------------------------------------
 
-def initial_conditions(flops, states, vdd):
-    """.ic lines setting the slave latch of every flip-flop to its state."""
+def initial_conditions(flops, states, vdd, path="xlogic"):
+    """.ic lines setting the slave latch of every flip-flop to its state;
+    path is the logic instance's hierarchical name in the deck."""
     lines = []
     for instance, cell, kind, _ in flops:
         words = []
         for node, follows in STORAGE[kind]:
             level = vdd if states[cell] == follows else 0.0
-            words.append(f"v(xlogic.{instance}.{node})={level:g}")
+            words.append(f"v({path}.{instance}.{node})={level:g}")
         lines.append(".ic " + " ".join(words))
     return "\n".join(lines)
 
@@ -362,12 +377,12 @@ def corner_of(corner_env):
 # Bench
 # ------------------------------------------------------------------------------
 
-def logic_power_uw(corner_env, codes=DEFAULT_CODES):
-    """Logic supply power in uW after a calibration ending at codes."""
+def replayed_state(corner, codes):
+    """Flip-flop map, flip-flop states and output states after a replayed
+    calibration ending at codes."""
     codes = tuple(int(c) for c in codes)
     if len(codes) != 3 or any(not 0 <= c <= 63 for c in codes):
         raise SystemExit(f"logic_power: codes {codes} are not three trims of 0 to 63")
-    corner = corner_of(corner_env)
     try:
         icarus.build([NETLIST, CELLS, FLOPS, GATES])
     except icarus.TestError as error:
@@ -378,16 +393,28 @@ def logic_power_uw(corner_env, codes=DEFAULT_CODES):
     with open(os.path.join(ROOT, FLOPS)) as handle:
         flops = read_flops(handle.read())
     states, expected = replay(corner.folder, codes, flops)
+    return flops, states, expected
 
-    log = board.run(corner, "logic_power", deck(corner, codes, flops, states))
-    names = [f"{prefix}_{node}" for prefix in ("first", "final") for node in state_pins()]
-    found = board.figures(log, names)
+
+def check_outputs(found, expected, vdd):
+    """Outputs at the window's start and end must equal the replay's."""
     for prefix in ("first", "final"):
-        levels = read_levels(found, prefix, corner.vdd)
+        levels = read_levels(found, prefix, vdd)
         if levels != expected:
             wrong = [n for n, a, b in zip(state_pins(), levels, expected) if a != b]
             raise SystemExit(f"logic_power: {prefix} outputs differ from the replay at "
                              f"{', '.join(wrong)}")
+
+
+def logic_power_uw(corner_env, codes=DEFAULT_CODES):
+    """Logic supply power in uW after a calibration ending at codes."""
+    corner = corner_of(corner_env)
+    codes = tuple(int(c) for c in codes)
+    flops, states, expected = replayed_state(corner, codes)
+
+    log = board.run(corner, "logic_power", deck(corner, codes, flops, states))
+    names = [f"{prefix}_{node}" for prefix in ("first", "final") for node in state_pins()]
+    check_outputs(board.figures(log, names), expected, corner.vdd)
 
     times, supply = measure.read_table(os.path.join(corner.folder, "logic_power.dat"), 2)[:2]
     supply = [-i for i in supply]

@@ -5,6 +5,7 @@
 """Write a mapped Yosys netlist as one SPICE subcircuit of kit cells."""
 
 import argparse
+import fnmatch
 import json
 import re
 import sys
@@ -133,7 +134,13 @@ def wrap(words, first):
     return lines
 
 
-def convert(netlist_path, library_path, top, output_path, cells_path=None, flops_path=None):
+def physical_only(kind, patterns):
+    """True for a cell with no function, such as a tap or a fill cell."""
+    return any(fnmatch.fnmatchcase(kind, pattern) for pattern in patterns)
+
+
+def convert(netlist_path, library_path, top, output_path, cells_path=None, flops_path=None,
+            physical=()):
     with open(netlist_path) as handle:
         netlist = json.load(handle)
     if top not in netlist["modules"]:
@@ -151,11 +158,15 @@ def convert(netlist_path, library_path, top, output_path, cells_path=None, flops
     lines += wrap(["vdd", "vss"] + ports, f".subckt {top}")
     lines.append("")
 
-    count = 0
-    sinks = {}
-    flops = []
+    count   = 0
+    dropped = 0
+    sinks   = {}
+    flops   = []
     for cell_name, cell in sorted(module["cells"].items()):
         kind = cell["type"]
+        if physical_only(kind, physical):
+            dropped += 1
+            continue
         if kind not in pins:
             raise ValueError(f"cell {kind} is not in the kit library")
         nodes = []
@@ -201,11 +212,12 @@ def convert(netlist_path, library_path, top, output_path, cells_path=None, flops
 
     with open(output_path, "w") as handle:
         handle.write("\n".join(lines))
-    print(f"{output_path}: {count} cells, {len(ports)} signal ports")
+    print(f"{output_path}: {count} cells, {len(ports)} signal ports, {dropped} physical-only cells dropped")
 
     # Parse only the kit cells in use, because the whole library costs ngspice seconds
     if cells_path:
-        used   = {cell["type"] for cell in module["cells"].values()}
+        used   = {cell["type"] for cell in module["cells"].values()
+                  if not physical_only(cell["type"], physical)}
         bodies = read_cell_bodies(library_path, used)
         if len(bodies) != len(used):
             raise ValueError(f"found {len(bodies)} of {len(used)} cells in the kit library")
@@ -232,10 +244,12 @@ def main():
     parser.add_argument("output",  help="SPICE file to write")
     parser.add_argument("--cells", help="SPICE file to write the kit cells in use to")
     parser.add_argument("--flops", help="text file to write the flip-flop map to")
+    parser.add_argument("--physical", nargs="*", default=[],
+                        help="name patterns of physical-only cells to leave out")
     arguments = parser.parse_args()
     try:
         convert(arguments.netlist, arguments.library, arguments.top, arguments.output,
-                arguments.cells, arguments.flops)
+                arguments.cells, arguments.flops, arguments.physical)
     except (OSError, ValueError, KeyError, json.JSONDecodeError) as error:
         print(f"netlist_spice: {error}", file=sys.stderr)
         return 1
