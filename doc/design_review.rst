@@ -237,9 +237,15 @@ Table 1 lists each finding, its fix and the test or run that covers it.
      - serious
      - A model answering with the settled bit cannot see the schedule.
      - Timed model in a cocotb bench.
-     - Not built. The Icarus tests assert the cycle pattern of every trial
-       (one preset cycle on the read stage's line only, the hold, the read)
-       and ready at 178 cycles.
+     - benches/logic_bench.py runs cmd_logic in Icarus under cocotb with
+       the chain model as the plant, stepped once a clock cycle, for six
+       chips of a fixed seed. It checks the stored trims against the
+       model's timed search, ready at the model's ready cycle, the decoded
+       code at 16 inputs and the cycle pattern of every trial (one preset
+       cycle on the read stage's line only, the hold, the read). A hold one
+       cycle short or a search reading the wrong comparator fails it. The
+       Icarus tests of tests/rtl still assert the same pattern and ready at
+       178 cycles.
    * - R22
      - serious
      - The DNL figure was set by the bench's rate steps and the follower's

@@ -330,3 +330,35 @@ def test_code_at_refuses_missing_or_garbled_columns():
         measure.code_at(columns, 0.5e-6, 1.8)
     with pytest.raises(ValueError):
         measure.code_at(bit_columns(60, 188), 5e-6, 1.8)
+
+
+# ------------------------------------------------------------------------------
+# INL from DNL
+# ------------------------------------------------------------------------------
+
+def test_inl_of_one_wide_code_steps_up_then_returns():
+    levels = [float(k) for k in range(1, 256)]
+    for k in range(100, 255):
+        levels[k] += 0.5
+    levels = [v * 254 / 254.5 for v in levels]
+    inl = measure.inl_from_dnl(measure.dnl(levels))
+    assert len(inl) == 255
+    assert inl[0] == 0.0 and abs(inl[-1]) < 1e-9
+    assert inl[100] > inl[99] + 0.49
+    assert abs(max(inl) - 0.5 * (1 - 100 / 254)) < 0.01
+
+
+def test_inl_sign_follows_dnl_order():
+    rising = [0.0] * 254
+    rising[10], rising[200] = 0.3, -0.3
+    falling = [0.0] * 254
+    falling[10], falling[200] = -0.3, 0.3
+    assert max(measure.inl_from_dnl(rising)) == pytest.approx(0.3)
+    assert min(measure.inl_from_dnl(falling)) == pytest.approx(-0.3)
+
+
+def test_inl_refuses_short_or_garbled_dnl():
+    with pytest.raises(ValueError):
+        measure.inl_from_dnl([0.0] * 10)
+    with pytest.raises(ValueError):
+        measure.inl_from_dnl([0.0] * 253 + [float("nan")])

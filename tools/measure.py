@@ -144,6 +144,20 @@ def dnl(levels):
     return [(levels[k] - levels[k - 1]) / lsb - 1 for k in range(1, CODES - 1)]
 
 
+def inl_from_dnl(errors):
+    """End-point INL of transitions 1 .. 255 in LSB, from the DNL of codes
+    1 .. 254. Transition k sits sum(DNL of codes 1 .. k-1) from its ideal
+    place on the line through the first and last transitions."""
+    errors = _finite(errors, "DNL")
+    if len(errors) != CODES - 2:
+        raise ValueError("expected the DNL of 254 codes")
+    total, inl = 0.0, [0.0]
+    for error in errors:
+        total += error
+        inl.append(total)
+    return inl
+
+
 def worst(values):
     """Value of largest magnitude, keeping its sign."""
     values = _finite(values, "values")

@@ -151,6 +151,38 @@ with tools/plot_layout.py.
 
 ![cmd_stage_trim layout](doc/cmd_stage_trim_layout.png)
 
+### 1.2 The logic's layout
+
+cmd_logic runs through the kit's stock OpenROAD flow for sky130hd, set up in
+flow/cmd_logic/ and started by `make flow`. The flow times and repairs the
+slow corner (ss, 100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V)
+together, with a 5 % derate on every delay and a hold margin of 0.1 ns, at
+the 32.768 kHz clock. Every input and output is constrained to 20 % of the
+period. Every output goes under build/flow. Before the final extraction
+the flow renames the clock-tree cells and nets named after din[1], because
+the SPEF reader otherwise leaves those nets without parasitics. The flow
+bench reads its reports and prints the figures in Table 3, from a run of
+`make flow` that took 2.3 minutes and 2.9 CPU-minutes with two threads.
+The 433 cells hold 51 flip-flops, 6 clock buffers and 66 buffers that the
+flow added, 57 of them on the ports.
+
+| figure | slow | fast |
+|---|---|---|
+| setup slack (ns) | 18307.22 | 18309.50 |
+| hold slack (ns) | 0.251 | 0.132 |
+| routed violations | 0 | |
+| die (um) | 86.6 x 86.6 | |
+| cells, 96 taps included, fill left out | 433 | |
+
+`make flow` also writes build/flow/cmd_logic.spice, the flow's final
+netlist in kit cells, with tools/replay/netlist_spice.py. The flow's final
+Verilog already leaves out taps and fill cells, and the writer drops any
+that remain, since they have no function. cells/cmd_adc.spice, the top of
+the macro, joins cmd_core and this netlist with the ports of the
+architecture's pin table. The power bench simulates cmd_adc as a whole,
+with the logic's flip-flops loaded from a gate-level replay of the same
+calibration.
+
 ## 2. Use
 
 Two commands do all set-up on a fresh machine of the project's kind and run
@@ -174,7 +206,7 @@ supply ramp, the DC sweep's ramp has fewer knots, and noise and
 decision_noise seed .noise with operating points solved under KLU
 (doc/design_notes.rst, Table 2).
 
-Table 3 gives the CPU minutes of each command bench at each corner in the
+Table 4 gives the CPU minutes of each command bench at each corner in the
 run of Table 1, as each bench printed it (`python3 tools/cpu_table.py
 build/signoff/cmd_adc`). The power bench's runs at 37 C and 1.8 V count
 under their corner, and trim_mc adds up its 30 samples. Benches that print
@@ -200,7 +232,17 @@ synthesis and the layout checks.
 | trim_mc | 26.9 (30 runs) |  |  |
 | total printed | 296.9 | | |
 
-A third command runs the crossing corners of crossings/cmd_crossings.toml,
+The behavioural model in model/ (doc/model.rst) keeps three records too
+long for CI. The command below writes DNL and INL under mismatch over 200
+fixed-seed chips, SNDR against frequency from 1 Hz to 500 Hz and the whole
+calibration under mismatch to build/model/, and `make model-plots` draws
+them into doc/.
+
+```
+make model-records
+```
+
+Another command runs the crossing corners of crossings/cmd_crossings.toml,
 which CI does not run. It runs the startup, follower_loop, bias_loop and
 stage benches at each of four corners, two runs at a time, and writes the
 figures and row verdicts to build/crossings/results.md. The design notes
@@ -224,8 +266,28 @@ The project needs the sign-off command `signoff`, which judges every row of
 the specification against the benches. Its last line is the verdict, and only
 `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that
 failed is listed in signoff/pending. It also needs ngspice 45 with its
-Icarus shim, Icarus Verilog, Yosys with read_slang, Python 3 and the sky130A
-kit in `$PDK_ROOT`.
+Icarus shim, Icarus Verilog, Yosys with read_slang, Python 3, the sky130A
+kit in `$PDK_ROOT`, and OpenROAD-flow-scripts with its sky130hd platform in
+`$FLOW_HOME`, with OpenROAD and KLayout. The sign-off target runs `make
+flow` before the benches, because the flow bench reads its reports and the
+power bench simulates its netlist.
+`make setup` installs the Python packages of requirements.txt, cocotb among
+them.
+
+The logic bench runs cmd_logic in Icarus under cocotb's own runner, built
+into build/cocotb/, with the chain model of model/ as its plant. Each clock
+cycle the model holds the pins that the logic drives and returns b1 to b8
+for the next rising edge. For six chips of a fixed seed the bench checks
+the stored trims against the model's timed search, the ready edge against
+the model's ready cycle, the decoded code at 16 inputs against the model's
+chain, and the cycle pattern of every trial. It prints one line per check
+group and failures = N, and fails when the test cannot be built or run or
+leaves a report that cannot be read. `make test-rtl` and `make test-gates`
+run the SystemVerilog tests of tests/rtl on the RTL and on the netlist.
+
+```
+python3 benches/logic_bench.py
+```
 
 ## 3. Files
 
@@ -233,11 +295,13 @@ The repository holds the following parts.
 
 | folder | contents |
 |---|---|
-| cells/ | one hand-written SPICE subcircuit per block, and cmd_core, the wired chain |
+| cells/ | one hand-written SPICE subcircuit per block, cmd_core, the wired chain, and cmd_adc, the macro's top |
+| flow/ | OpenROAD flow settings, constraints and report hooks of cmd_logic |
 | rtl/ | cmd_ctrl, cmd_gray2bin and the cosimulation top cmd_logic, in SystemVerilog |
 | benches/ | one bench per row of the specification, and board.py, the bench board |
-| tools/ | gm/ID tables of the kit's devices, the measurements, the gate-level netlist writer, the layout picture |
-| tests/ | pytest tests of the measurements, Icarus tests of the logic |
+| model/ | behavioural model of the chain, its searches on the controller's schedule and its records |
+| tools/ | gm/ID tables of the kit's devices, the measurements, the gate-level netlist writer, the layout, linearity and model pictures |
+| tests/ | pytest tests of the measurements, the model and the bench readers, Icarus tests of the logic, planted faults |
 | layout/ | cmd_stage_trim.py, the gdstk script that draws the trimmed stage |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, run outside CI |
