@@ -179,6 +179,10 @@ FLOW_RESULTS = $(FLOW_WORK)/results/sky130hd/cmd_logic/base
 FLOW_REPORTS = $(FLOW_WORK)/reports/sky130hd/cmd_logic/base
 FLOW_NETLIST = $(FLOW_RESULTS)/6_final.v
 
+# Write the ports in the RTL's order, because the flow sorts them by name and
+# every deck connects cmd_logic by position
+LOGIC_PORTS = din control trim result
+
 # Drop cells with no function, such as taps and fill, from the SPICE netlist
 PHYSICAL_CELLS = sky130_fd_sc_hd__tapvpwrvgnd_* sky130_fd_sc_hd__fill_* sky130_fd_sc_hd__decap_*
 
@@ -212,7 +216,8 @@ build/flow/cmd_logic.spice build/flow/cmd_logic_cells.spice build/flow/cmd_logic
         build/flow/cmd_logic.json tools/replay/netlist_spice.py
 	$(PYTHON) tools/replay/netlist_spice.py build/flow/cmd_logic.json $(CELLS_SPICE) cmd_logic \
 	    build/flow/cmd_logic.spice --cells build/flow/cmd_logic_cells.spice \
-	    --flops build/flow/cmd_logic_flops.txt --physical $(foreach cell,$(PHYSICAL_CELLS),'$(cell)')
+	    --flops build/flow/cmd_logic_flops.txt --physical $(foreach cell,$(PHYSICAL_CELLS),'$(cell)') \
+	    --port-order $(LOGIC_PORTS)
 
 # ------------------------------------------------------------------------------
 # Set-up, tests and sign-off

@@ -122,8 +122,19 @@ def state_pins():
     return logic_pins()[1][:34]
 
 
-def check_ports(path, count):
-    """The netlist's subcircuit must hold vdd, vss and count signal ports."""
+# Port buses of cmd_logic in declaration order, the order of the pins that
+# logic_pins() and cells/cmd_adc.spice connect by position
+PORT_BUSES = (("din", 10), ("control", 16), ("trim", 18), ("result", 16))
+
+
+def netlist_ports():
+    """Signal ports that the netlist's subcircuit must list, in order."""
+    return [f"{bus}_{bit}" for bus, width in PORT_BUSES for bit in range(width - 1, -1, -1)]
+
+
+def check_ports(path):
+    """The netlist's subcircuit must hold vdd, vss and the ports of
+    netlist_ports(), in that order, since instances connect by position."""
     words = []
     with open(path) as handle:
         for line in handle:
@@ -133,8 +144,10 @@ def check_ports(path, count):
                 words += line[1:].split()
             elif words:
                 break
-    if len(words) != 2 + 2 + count:
-        raise SystemExit(f"logic_power: {path} has {len(words) - 4} signal ports, not {count}")
+    expected = ["vdd", "vss"] + netlist_ports()
+    if words[2:] != expected:
+        raise SystemExit(f"logic_power: the ports of {path} are not {' '.join(expected[:4])} ..."
+                         f" {expected[-1]} in that order")
 
 
 # ------------------------------------------------------------------------------
@@ -387,8 +400,7 @@ def replayed_state(corner, codes):
         icarus.build([NETLIST, CELLS, FLOPS, GATES])
     except icarus.TestError as error:
         raise SystemExit(f"logic_power: {error}") from error
-    inputs, outputs = logic_pins()
-    check_ports(os.path.join(ROOT, NETLIST), len(inputs) + len(outputs))
+    check_ports(os.path.join(ROOT, NETLIST))
 
     with open(os.path.join(ROOT, FLOPS)) as handle:
         flops = read_flops(handle.read())

@@ -49,6 +49,8 @@ FOLLOWER_SPAN_V = (0.25, 1.6)
 FOLLOWER_HOLD_S = 200e-6
 FOLLOWER_RAMP_S = 10e-3
 FOLLOWER_GRID_V = 0.001
+LAG_HIGH_X      = (0.3, 0.8)     # of R, the loop's time constant read here
+LAG_LOW_X       = (0.005, 0.02)  # of R, its floor read here
 STEP_HOLD_S     = 300e-6
 LEG_HOLD_S      = 1e-3         # the stacked legs charge their inner nodes slowly
 STEP_EDGE_S     = 1e-6
@@ -214,8 +216,33 @@ def fit_follower(corner):
     if table.max() < 0.9 * board.R or numpy.sum(rising) < 100 or numpy.sum(falling) < 100:
         raise ValueError("fit: the follower never reaches R")
     print(f"fit_follower_lag_pa = {numpy.max(numpy.abs(up - down)) / 2 * 1e12:.2f}")
+    rate = (plan[2][1] - plan[1][1]) / (plan[2][0] - plan[1][0])
+    tau_at_r, floor = fit_follower_loop(grid, up, down, rate)
+    print(f"fit_follower_tau_at_r_us = {tau_at_r * 1e6:.3f}")
+    print(f"fit_follower_floor_na = {floor * 1e9:.3f}")
     return parameters.Follower(vin=tuple(float(v) for v in grid),
-                               x=tuple(float(x) for x in table), clamp=float(table.max()))
+                               x=tuple(float(x) for x in table), clamp=float(table.max()),
+                               tau_at_r=tau_at_r, floor=floor)
+
+
+def fit_follower_loop(grid, up, down, rate):
+    """(tau_at_r, floor) of the loop's time constant tau_at_r R / max(x,
+    floor), from the lag of each ramp, half their difference, over the
+    table's rate of rise: tau_at_r from mid-range x, the floor from the
+    least x, where the loop stops speeding down."""
+    table = (up + down) / 2
+    rise = numpy.gradient(table, grid) * rate
+    taus = (down - up) / 2 / numpy.maximum(rise, 1e-15)
+    high = (table > LAG_HIGH_X[0] * board.R) & (table < LAG_HIGH_X[1] * board.R)
+    low = (table > LAG_LOW_X[0] * board.R) & (table < LAG_LOW_X[1] * board.R)
+    if numpy.sum(high) < 10 or numpy.sum(low) < 3:
+        raise ValueError("fit: the follower ramp holds too few points to read its lag")
+    tau_at_r = float(numpy.median(taus[high] * table[high] / board.R))
+    tau_low = float(numpy.median(taus[low]))
+    if not (0 < tau_at_r < tau_low < 1e-3):
+        raise ValueError(f"fit: follower lag {tau_at_r:.3e} s at R and {tau_low:.3e} s"
+                         " at the floor are not a loop's")
+    return tau_at_r, tau_at_r * board.R / tau_low
 
 
 def fit_stage(corner, name, steps, ramp, trimmed):
@@ -227,18 +254,9 @@ def fit_stage(corner, name, steps, ramp, trimmed):
     settled = [settled_at(times, output, end) for _, end, _, _ in steps]
     count = len(LOWER_LEVELS)
     lower = line(list(LOWER_LEVELS), settled[:count])
-    upper = line(list(UPPER_LEVELS), settled[count:2 * count])
-    gain_lower, gain_upper = -lower[1], upper[1]
-    if not (1.5 < gain_lower < 2.5 and 1.0 < gain_upper < 3.0):
-        raise ValueError(f"fit: {name} gains {gain_lower:.4f} and {gain_upper:.4f} are not a stage's")
-    reference = (lower[0] - upper[0]) / (gain_lower + gain_upper)
-    offset = lower[0] - gain_lower * reference
-    found = {"gain_lower": gain_lower, "gain_upper": gain_upper, "reference": reference,
-             "offset": offset}
-    if trimmed:
-        base = settled[2 * count]
-        diode = reference - LEG_INPUT_A + parameters.UNIT
-        found["legs"] = [(value - base) / diode for value in settled[2 * count + 1:]]
+    gain_lower = -lower[1]
+    if not 1.5 < gain_lower < 2.5:
+        raise ValueError(f"fit: {name} lower gain {gain_lower:.4f} is not a stage's")
 
     # Fold ramp: rising then falling half
     top = ramp[1][0]
@@ -262,7 +280,20 @@ def fit_stage(corner, name, steps, ramp, trimmed):
             raise ValueError(f"fit: {name} fold ramp too short for the node's shape")
         swings.append((min(above), max(below)))
         floors.append(min(zip([output[i] for i in chosen], current))[1])
+    # Take the reference at the fold, where the output is least, because the
+    # upper branch bends and its straight line meets the lower one 0.1 nA early
     fold = sum(floors) / 2
+    offset = lower[0] - gain_lower * fold
+    gain_upper, log_slope, residual = fit_upper(fold, offset, settled[count:2 * count])
+    if not 1.0 < gain_upper < 3.0 or abs(log_slope) > 0.05:
+        raise ValueError(f"fit: {name} upper gain {gain_upper:.4f} or log slope"
+                         f" {log_slope:.4f} is not a stage's")
+    found = {"gain_lower": gain_lower, "gain_upper": gain_upper, "upper_log_slope": log_slope,
+             "upper_residual": residual, "reference": fold, "offset": offset}
+    if trimmed:
+        base = settled[2 * count]
+        diode = fold - LEG_INPUT_A + parameters.UNIT
+        found["legs"] = [(value - base) / diode for value in settled[2 * count + 1:]]
     conductance = 1 / (sum(slopes) / 2)
     if not 0.05e-9 < conductance < 20e-9:
         raise ValueError(f"fit: {name} node conductance {conductance:.3e} S is implausible")
@@ -275,12 +306,23 @@ def fit_stage(corner, name, steps, ramp, trimmed):
             high_v0 = v0
         else:
             low_v0 = v0
-    # The comparator reads the absolute input current, so its threshold is
-    # taken against the reference of the two branch lines, as the model's
-    # fold lies there; the output's minimum (fold) is printed beside it
-    found.update({"threshold": sum(trips) / 2 - reference, "fold": fold, "node_g": conductance,
+    found.update({"threshold": sum(trips) / 2 - fold, "fold": fold, "node_g": conductance,
                   "node_v0": v0})
     return found
+
+
+def fit_upper(fold, offset, outputs):
+    """(gain at R, log slope k, worst residual) of the upper branch's
+    settled steps, y - offset = G m net (1 + k ln(net / R)) with net the
+    input above the fold, by least squares in G m and G m k."""
+    nets = numpy.array(UPPER_LEVELS) - fold
+    if numpy.any(nets <= 0):
+        raise ValueError("fit: an upper step lies below the fold")
+    basis = numpy.column_stack((nets, nets * numpy.log(nets / board.R)))
+    values = numpy.array(outputs) - offset
+    (gain, bend), *_ = numpy.linalg.lstsq(basis, values, rcond=None)
+    residual = float(numpy.max(numpy.abs(values - basis @ (gain, bend))))
+    return float(gain), float(bend / gain), residual
 
 
 def fitted_chip(follower, trim, untrimmed):
@@ -291,6 +333,7 @@ def fitted_chip(follower, trim, untrimmed):
         found = trim if number in parameters.TRIMMED else untrimmed
         unit = found["reference"] / 8
         changes = {"sink_units": (unit,) * 8, "upper_ratio": found["gain_upper"] / found["gain_lower"],
+                   "upper_log_slope": found["upper_log_slope"],
                    "threshold": found["threshold"], "node_g": found["node_g"],
                    "node_v0": found["node_v0"]}
         if number in parameters.TRIMMED:
@@ -367,6 +410,8 @@ def fit(corner):
     for label, found in (("trim", trim), ("stage4", untrimmed)):
         for key in ("gain_lower", "gain_upper"):
             print(f"fit_{label}_{key} = {found[key]:.5f}")
+        print(f"fit_{label}_upper_log_slope = {found['upper_log_slope']:.5f}")
+        print(f"fit_{label}_upper_residual_pa = {found['upper_residual'] * 1e12:.2f}")
         print(f"fit_{label}_reference_na = {found['reference'] * 1e9:.4f}")
         print(f"fit_{label}_offset_pa = {found['offset'] * 1e12:.2f}")
         print(f"fit_{label}_threshold_pa = {found['threshold'] * 1e12:.2f}")

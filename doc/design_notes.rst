@@ -677,6 +677,51 @@ Table 2 lists each failure met in the benches and the simulator.
        unless the timer node is above half the supply. The settled
        follower current then equals the one found by gmin stepping before
        the change, 110.6 nA a device.
+   * - Operating point of the macro's top out of reach in CI
+     - cmd_adc holds cmd_core and the flow's netlist of cmd_logic in kit
+       cells, about four times as many transistors as the chain. With the
+       logic's ports crossed (next entry) no operating point was found in
+       13 to 22 CPU-minutes. With the ports in order and reset held, the
+       operating point needed true gmin stepping and took about 26 minutes
+       of one thread on a loaded machine. It then read b1 high, b2 low,
+       gray7 and code7 high and code6 low, as cmd_gray2bin gives. With the
+       flip-flops set by .ic and the chain seeded with .nodeset from its
+       own operating point, it was still unsolved after 16 CPU-minutes
+       (own runs at tt, stages 1 to 3 extracted).
+     - Open. The power bench keeps the chain with its trims held static
+       and the logic's replay in kit cells apart, as before, and the
+       replay now runs on the flow's netlist. No CI bench simulates
+       cmd_adc (signoff/pending, macro_top).
+   * - Flow netlist lost its inputs in the replay
+     - The flow's SPEF reader left the clock-tree nets, named after
+       din[1], without parasitics. The first hook that renamed them before
+       the final extraction renamed the port nets too, so the written
+       netlist left the inputs of the logic unconnected.
+     - flow/cmd_logic/names.tcl renames only the clock-tree cells and
+       nets. The gate-level replay of the flow's netlist found the fault,
+       and now reaches ready on cycle 178.
+   * - Logic's outputs at 0.55 V in the replay of the flow's netlist
+     - The flow writes the ports of cmd_logic sorted by name, and the
+       SPICE writer kept that order, while every deck and cmd_adc connect
+       cmd_logic by position in the RTL's order. The replay's deck thus
+       joined the comparator sources and the logic's outputs to the wrong
+       ports (own run of the power bench at tt).
+     - The writer takes the RTL's port order from the Makefile, and the
+       power bench fails unless the netlist lists its ports in that order.
+   * - Model bench stopped at slow_cold
+     - The follower block simulation ramped the input up to 1.35 V only.
+       The follower's range moved up by 0.1 V with its standing shunt
+       current, and at slow_cold with res high x never reached R there,
+       so the fit refused the table.
+     - The follower ramp runs from 0.25 V to 1.6 V at every corner.
+   * - Plant and static code can disagree inside the switching swing
+     - The model's plant holds each comparator's last state until its node
+       moves the switching swing (15 mV) past the trip point, while the
+       model's static code has no such band. A node that settles inside
+       the band reads differently in the two (seen once, chip 2 of the
+       logic bench with a planted slip that read the wrong comparator).
+     - Open. The logic bench reads its codes half an LSB from each fold,
+       where every node settles far outside the band.
 
 3. Worst DNL codes
 ==================

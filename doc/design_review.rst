@@ -181,12 +181,22 @@ Table 1 lists each finding, its fix and the test or run that covers it.
      - moderate
      - No macro top netlist.
      - cmd_adc from cmd_core and the flow's netlist.
-     - Not built (the flow is not built).
+     - Not held. cells/cmd_adc.spice joins cmd_core and the flow's netlist
+       of cmd_logic, and tests/test_macro_top.py checks its pins against
+       both. One own operating point of it at tt, with reset held, gave
+       outputs as cmd_gray2bin does, but took about 26 minutes of one
+       thread, so no CI bench simulates it (doc/design_notes.rst,
+       Table 2). signoff/pending lists it
+       as macro_top.
    * - R16
      - moderate
      - The fold lag distorts fast signals and no row sees it.
      - The model carries a current-dependent delay.
-     - Not built (the model is not built).
+     - Held in the model. Each stage's mirror follows its feed with a time
+       constant that falls as its current rises, and the follower's loop
+       follows x the same way. make model-frequency records SNDR against
+       frequency from the model (doc/model.rst, section 5), and the model
+       bench prints model_sndr at every corner in CI.
    * - R17
      - moderate
      - The follower turns on about 450 us late after an underload.

@@ -38,22 +38,23 @@ def leg_gain(units):
 @dataclasses.dataclass
 class Stage:
     """One stage. Currents in A, voltages in V, capacitances in F."""
-    gain_base:      float                    # mirror gain, trim legs off
-    trim_weights:   tuple = ()               # gain of each trim leg t0..t5
-    half_weight:    float = 0.0              # gain of the half-LSB leg
-    upper_ratio:    float = 1.0              # upper-branch copy against the lower branch
-    sink_units:     tuple = (UNIT,) * 8      # the eight R/16 units of the R/2 sink
-    standing_in:    float = UNIT             # standing current into the diode
-    standing_out:   float = 2 * UNIT         # its doubled copy taken off the output
-    threshold:      float = 0.0              # comparator threshold against the fold
-    leakage:        float = 0.0              # off-branch leakage into the output
-    gain_slope:     float = 0.0              # relative gain per volt of output
-    node_c:         float = 65e-15           # summing node capacitance
-    node_g:         float = 0.76e-9          # summing node conductance at the trip point
-    node_v0:        float = 18e-3            # exponential slope of the bypass pair
-    mirror_c:       float = 2e-12            # diode node capacitance
-    mirror_v:       float = 36e-3            # n UT of the diode
-    switch_v:       float = 15e-3            # comparator switching swing
+    gain_base:       float                    # mirror gain, trim legs off
+    trim_weights:    tuple = ()               # gain of each trim leg t0..t5
+    half_weight:     float = 0.0              # gain of the half-LSB leg
+    upper_ratio:     float = 1.0              # upper-branch copy against the lower branch, at R
+    upper_log_slope: float = 0.0              # relative change of that copy per e-fold of current
+    sink_units:      tuple = (UNIT,) * 8      # the eight R/16 units of the R/2 sink
+    standing_in:     float = UNIT             # standing current into the diode
+    standing_out:    float = 2 * UNIT         # its doubled copy taken off the output
+    threshold:       float = 0.0              # comparator threshold against the fold
+    leakage:         float = 0.0              # off-branch leakage into the output
+    gain_slope:      float = 0.0              # relative gain per volt of output
+    node_c:          float = 65e-15           # summing node capacitance
+    node_g:          float = 0.76e-9          # summing node conductance at the trip point
+    node_v0:         float = 18e-3            # exponential slope of the bypass pair
+    mirror_c:        float = 2e-12            # diode node capacitance
+    mirror_v:        float = 36e-3            # n UT of the diode
+    switch_v:        float = 15e-3            # comparator switching swing
 
     def gain(self, code=MID_CODE, half=0):
         """Lower-branch mirror gain at a trim code and half-leg state."""

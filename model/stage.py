@@ -15,13 +15,19 @@ whose slope at the trip point is g = 2 Iq / V0. Settled, In Ip = Iq^2, so
 
     In = (sqrt(i^2 + 4 Iq^2) - i) / 2,   Ip = (sqrt(i^2 + 4 Iq^2) + i) / 2
 
-The PMOS diode carries In + m Ip + Is (m the upper-branch copy ratio, Is
-the standing current), and the output mirror returns
+The PMOS diode carries In + m(Ip) Ip + Is (m the upper-branch copy ratio,
+Is the standing current), and the output mirror returns
 
-    y(n) = G (1 + s v(n+1)) (In + m Ip + Is) - 2 Is' + leakage
+    y(n) = G (1 + s v(n+1)) (In + m(Ip) Ip + Is) - 2 Is' + leakage
 
 which far from the fold is G |y(n-1) - r(n)| + (G Is - 2 Is') + leakage in
-the lower branch and G m |y(n-1) - r(n)| + ... in the upper one. The
+the lower branch and G m |y(n-1) - r(n)| + ... in the upper one. The upper
+copy passes a second mirror, whose ratio moves with the log of its current
+
+    m(Ip) = m (1 + k ln(Ip / R))
+
+so the upper branch bends away from a straight line near the fold while
+m(Ip) Ip still falls to zero there. The
 comparator reads high when v exceeds its trip point, the voltage at which
 the settled node carries the threshold current t(n).
 
@@ -31,7 +37,7 @@ standing current bounds it in stages 1 to 3."""
 
 import math
 
-from model.parameters import MID_CODE
+from model.parameters import MID_CODE, R
 
 # ------------------------------------------------------------------------------
 # Settled stage
@@ -60,8 +66,15 @@ def trip_voltage(stage):
     return node_voltage(stage, stage.threshold)
 
 
+def upper_copy(stage, upper):
+    """Upper-branch current as it reaches the diode, m(Ip) Ip."""
+    if upper <= 0:
+        return 0.0
+    return stage.upper_ratio * upper * (1 + stage.upper_log_slope * math.log(upper / R))
+
+
 def diode_current(stage, lower, upper):
-    return lower + stage.upper_ratio * upper + stage.standing_in
+    return lower + upper_copy(stage, upper) + stage.standing_in
 
 
 def output(stage, diode, code=MID_CODE, half=0, next_voltage=0.0):

@@ -214,3 +214,55 @@ def test_larger_flip_flops_share_the_storage_nodes_of_size_one():
     for size in (2, 4):
         assert (logic_power.STORAGE[f"sky130_fd_sc_hd__dfrtp_{size}"]
                 == logic_power.STORAGE["sky130_fd_sc_hd__dfrtp_1"])
+
+
+# ------------------------------------------------------------------------------
+# Port order of the logic netlist
+# ------------------------------------------------------------------------------
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools", "replay"))
+import netlist_spice  # noqa: E402
+
+
+def subckt_text(ports):
+    lines = [".subckt cmd_logic vdd vss " + " ".join(ports[:20])]
+    lines += ["+ " + " ".join(ports[k:k + 20]) for k in range(20, len(ports), 20)]
+    return "\n".join(lines + ["x1 a b c inv", ".ends"]) + "\n"
+
+
+def test_netlist_ports_follow_the_declaration_order():
+    ports = logic_power.netlist_ports()
+    assert ports[0] == "din_9" and ports[10] == "control_15" and ports[26] == "trim_17"
+    assert ports[-1] == "result_0" and len(ports) == 60
+
+
+def test_check_ports_accepts_the_declared_order(tmp_path):
+    path = tmp_path / "good.spice"
+    path.write_text(subckt_text(logic_power.netlist_ports()))
+    logic_power.check_ports(str(path))
+
+
+def test_check_ports_refuses_ports_sorted_by_name(tmp_path):
+    path = tmp_path / "sorted.spice"
+    path.write_text(subckt_text(sorted(logic_power.netlist_ports(),
+                                       key=lambda p: (p.split("_")[0], -int(p.split("_")[1])))))
+    with pytest.raises(SystemExit):
+        logic_power.check_ports(str(path))
+
+
+def test_check_ports_refuses_a_missing_port(tmp_path):
+    path = tmp_path / "short.spice"
+    path.write_text(subckt_text(logic_power.netlist_ports()[:-1]))
+    with pytest.raises(SystemExit):
+        logic_power.check_ports(str(path))
+
+
+def test_writer_orders_ports_as_told_and_refuses_a_wrong_list():
+    module = {"ports": {"control": {"bits": [2]}, "din": {"bits": [3]}}}
+    assert [name for name, _ in netlist_spice.ordered_ports(module, ["din", "control"])] == \
+        ["din", "control"]
+    assert [name for name, _ in netlist_spice.ordered_ports(module)] == ["control", "din"]
+    with pytest.raises(ValueError):
+        netlist_spice.ordered_ports(module, ["din"])
+    with pytest.raises(ValueError):
+        netlist_spice.ordered_ports(module, ["din", "result"])

@@ -71,12 +71,24 @@ def clean_name(name):
 
 # List port bits in declaration order, most significant first, because d_cosim
 # lists the same module's pins that way and a deck can then swap the two.
-def name_nets(module):
+def ordered_ports(module, order=()):
+    """The module's ports, in the given order of names where one is given,
+    because a flow may write them in another order than the RTL declares."""
+    found = module["ports"]
+    if not order:
+        return list(found.items())
+    if sorted(order) != sorted(found):
+        raise ValueError(f"port order {' '.join(order)} does not name the ports"
+                         f" {' '.join(sorted(found))}")
+    return [(name, found[name]) for name in order]
+
+
+def name_nets(module, order=()):
     """Return the ordered port node list and a {bit: node} map."""
     names = {}
     ports = []
 
-    for port, entry in module["ports"].items():
+    for port, entry in ordered_ports(module, order):
         bits = entry["bits"]
         for index in reversed(range(len(bits))):
             node = f"{port}_{index}" if len(bits) > 1 else port
@@ -140,7 +152,7 @@ def physical_only(kind, patterns):
 
 
 def convert(netlist_path, library_path, top, output_path, cells_path=None, flops_path=None,
-            physical=()):
+            physical=(), order=()):
     with open(netlist_path) as handle:
         netlist = json.load(handle)
     if top not in netlist["modules"]:
@@ -148,7 +160,7 @@ def convert(netlist_path, library_path, top, output_path, cells_path=None, flops
     module = netlist["modules"][top]
     pins   = read_cell_pins(library_path)
 
-    ports, names = name_nets(module)
+    ports, names = name_nets(module, order)
     lines = [
         "* " + "=" * 78,
         f"* {output_path.split('/')[-1]} : {top} synthesised to kit cells",
@@ -246,10 +258,12 @@ def main():
     parser.add_argument("--flops", help="text file to write the flip-flop map to")
     parser.add_argument("--physical", nargs="*", default=[],
                         help="name patterns of physical-only cells to leave out")
+    parser.add_argument("--port-order", nargs="*", default=[],
+                        help="port names in the order to write them")
     arguments = parser.parse_args()
     try:
         convert(arguments.netlist, arguments.library, arguments.top, arguments.output,
-                arguments.cells, arguments.flops, arguments.physical)
+                arguments.cells, arguments.flops, arguments.physical, arguments.port_order)
     except (OSError, ValueError, KeyError, json.JSONDecodeError) as error:
         print(f"netlist_spice: {error}", file=sys.stderr)
         return 1

@@ -179,9 +179,10 @@ netlist in kit cells, with tools/replay/netlist_spice.py. The flow's final
 Verilog already leaves out taps and fill cells, and the writer drops any
 that remain, since they have no function. cells/cmd_adc.spice, the top of
 the macro, joins cmd_core and this netlist with the ports of the
-architecture's pin table. The power bench simulates cmd_adc as a whole,
-with the logic's flip-flops loaded from a gate-level replay of the same
-calibration.
+architecture's pin table. No CI bench simulates cmd_adc as a whole yet,
+because its operating point with the logic in kit cells takes about 26
+minutes of one thread (signoff/pending, macro_top). The power bench replays the same netlist in
+kit cells for the logic's share of the power.
 
 ## 2. Use
 
@@ -270,9 +271,8 @@ Icarus shim, Icarus Verilog, Yosys with read_slang, Python 3, the sky130A
 kit in `$PDK_ROOT`, and OpenROAD-flow-scripts with its sky130hd platform in
 `$FLOW_HOME`, with OpenROAD and KLayout. The sign-off target runs `make
 flow` before the benches, because the flow bench reads its reports and the
-power bench simulates its netlist.
-`make setup` installs the Python packages of requirements.txt, cocotb among
-them.
+power bench replays its netlist. `make setup` installs the Python packages
+of requirements.txt, cocotb among them.
 
 The logic bench runs cmd_logic in Icarus under cocotb's own runner, built
 into build/cocotb/, with the chain model of model/ as its plant. Each clock
