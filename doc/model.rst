@@ -193,14 +193,57 @@ MODEL_CHIP names. make model-plots draws them into doc/.
    * - model-calibration
      - trim codes and the residual stage-one gain error of every chip
 
+Table 5 gives the records of one run of `make model-records` on commit
+a29eee5, with the 200 chips drawn around the chip (MODEL_CHIP) that the
+model_blocks bench fitted at tt in an own run of
+`signoff sim signoff/cmd_adc.toml model_blocks --corner tt` on the same
+commit. Every figure comes from the model. The chips carry the spreads of
+model/chips.py, 6.0 % (1 sigma) in the upper branch of every stage among
+them, as stage_mc measured it.
+
+.. list-table:: Table 5. Model records, 200 chips
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - Value
+   * - chips with missing codes
+     - 138 of 200
+   * - chips with DNL beyond 0.9 LSB
+     - 186 of 200
+   * - median of the worst DNL of each chip
+     - 1.00 LSB
+   * - median of the worst INL of each chip
+     - 5.15 LSB
+   * - SNDR of the fitted chip, 1 Hz to 20 Hz
+     - 48.5 dB to 48.8 dB
+   * - SNDR at 31, 100, 200 and 500 Hz
+     - 48.3, 45.5, 41.4 and 33.8 dB
+   * - residual stage-one gain error, worst chip
+     - 0.589 %
+   * - trim codes at an end of their range
+     - 0
+
+The linearity under mismatch misses the DNL rows in most chips, because
+the upper branch of every stage spreads by 6 % and no search trims it
+(raw_gain_mismatch in signoff/pending). The SNDR falls above about 50 Hz
+through the fold lag of the stage mirrors. The residual stage-one gain
+error of the worst model chip is above the 0.4 % that trim_mc meets on
+transistors over its 30 samples. The plots below are drawn by `make
+model-plots`.
+
+.. image:: model_linearity.png
+.. image:: model_frequency.png
+.. image:: model_calibration.png
+
 6. Results
 ==========
 
-Table 5 gives the figures of one run of the model bench at tt
+Table 6 gives the figures of one run of the model bench at tt
 (`signoff sim signoff/cmd_adc.toml model --corner tt`), on the
 extracted cmd_stage_trim and the other cells on the schematic.
 
-.. list-table:: Table 5. Model bench at tt
+.. list-table:: Table 6. Model bench at tt
    :header-rows: 1
    :widths: 45 25 30
 
@@ -250,13 +293,13 @@ fitted too (Table 2), because the design values gave 64 us at the
 bottom of the range, where the follower block simulation shows about
 20 us, and the model's code 1 then sat 0.5 LSB low.
 
-Table 6 compares the refitted model with the sweeps that runs of the
+Table 7 compares the refitted model with the sweeps that runs of the
 model bench saved, through tools/model_replay.py. At tt the chip is
 refitted from the block simulations of model_blocks with the follower
 span to 1.6 V, and at slow_cold and fast_hot from the block simulations
 of the same run as its sweep.
 
-.. list-table:: Table 6. Refitted model against saved sweeps
+.. list-table:: Table 7. Refitted model against saved sweeps
    :header-rows: 1
    :widths: 16 18 18 16 16 16
 

@@ -28,7 +28,7 @@ point for one cycle, then holds it four cycles before the read.
 
 Table 1 gives each row of the specification and the project's own rows with
 its figure at each corner. Every figure comes from the whole run of `.ci/run`
-on a fresh clone of commit 55ff31b (`signoff run signoff/cmd_adc.toml`, and
+on a fresh clone of commit a29eee5 (`signoff run signoff/cmd_adc.toml`, and
 the three rows of the drawn stage from `signoff run
 signoff/cmd_stage_trim.toml`). Stages 1 to 3 are drawn and simulated as
 extracted, and the other cells are on the schematic with estimated wire
@@ -45,7 +45,7 @@ stands in signoff/pending.
 | ready (ms) | at most 6 | 5.627 | 5.627 | 5.628 | met, stages 1 to 3 extracted |
 | startup (us) | at most 1000 | 676 | 505 | 882 | met, stages 1 to 3 extracted |
 | step_settling (LSB) | at most 1 | 1 | 0 | 1 | met, stages 1 to 3 extracted, no margin at tt and fast_hot |
-| power (uW, at 37 C and 1.8 V) | at most 14 | 3.69 | 3.70 | 3.68 | met, stages 1 to 3 extracted |
+| power (uW, at 37 C and 1.8 V) | at most 14 | 3.715 | 3.734 | 3.713 | met, stages 1 to 3 extracted, logic from the flow netlist |
 | noise (mV) | at most 0.78 | 0.240 | 0.291 |  | met, stages 1 to 3 extracted |
 | follower_phase_margin (deg) | at least 45 | 72.6 | 72.1 | 73.5 | met (schematic, the loop holds no drawn cell) |
 | bias_phase_margin (deg, project row) | at least 45 | 70.7 | 66.6 | 72.4 | met, stages 1 to 3 extracted |
@@ -57,9 +57,14 @@ stands in signoff/pending.
 | comparator_threshold (pA, cmd_stage_trim) | at most 25 | 1.81 | 1.45 | 2.20 | met on the mixed netlist, pending until every cell is drawn |
 | decision_margin (x, cmd_stage_trim, project row) | at least 2 | 19.8 | 23.7 | 18.8 | met on the mixed netlist, pending until every cell is drawn |
 | summing_node_c (fF, cmd_stage_trim, project row) | at most 75 | 64.4 | 64.3 | 66.5 | met on the mixed netlist, pending until every cell is drawn |
-| model_agreement, model_sndr | | | | | not built, pending |
-| logic_bench, logic_reset | at most 0 | 0 | | | met in Icarus |
-| flow_violations, flow_setup_slack, flow_hold_slack | | | | | not built, pending |
+| model_agreement (LSB) | at most 0.5 | 0.352 | 0.481 | 0.740 | met at tt and slow_cold, missed at fast_hot, pending |
+| model_sndr (dB, stretch) | at least 47 | 48.33 | 48.12 | 48.36 | printed, gates nothing |
+| model_dnl (LSB, project row) | at most 0.9 | 0.266 | 0.315 | 0.177 | met, model fitted to block simulations |
+| logic_bench (failures) | at most 0 | 0 | | | met, cocotb and Icarus around the model |
+| logic_reset (outputs) | at most 0 | 0 | | | met in Icarus |
+| flow_violations (violations) | at most 0 | 0 | | | met, stock OpenROAD flow |
+| flow_setup_slack (ns, slow and fast) | at least 0 | 18307.2 | | | met |
+| flow_hold_slack (ns, slow and fast) | at least 0 | 0.132 | | | met |
 
 The DC sweep's worst codes in the same run are 240 (+0.68 LSB) and 241 at
 tt, 240 (+0.63 LSB) and 241 at slow_cold, and 240 (+0.76 LSB) and 15 at
@@ -184,6 +189,31 @@ because its operating point with the logic in kit cells takes about 26
 minutes of one thread (signoff/pending, macro_top). The power bench replays the same netlist in
 kit cells for the logic's share of the power.
 
+### 1.3 Model and planted faults
+
+The behavioural model in model/ (doc/model.rst) computes the chain stage
+by stage with the gain of each branch, the reference at the fold, the
+comparator threshold, the summing node's conductance and capacitance, the
+mirrors' current-dependent delay and the follower's loop. Two benches fit
+it from block simulations at their own corner: the follower, cmd_stage_trim
+and cmd_stage each run alone. model_blocks then runs the model's own
+searches and prints the model's static DNL (project row model_dnl). The
+model bench also runs dc_sweep's calibrated two-way sweep on transistors
+and prints the largest difference of the 255 transition levels
+(model_agreement) and the model's SNDR of a 31 Hz sine (model_sndr).
+
+Table 4 lists the planted faults. Each is a patch in tests/faults/ that
+sign-off applies to a copy of the project, whose first lines say that it
+is a deliberate test bug. The layout fault is judged in
+cmd_stage_trim.toml and the other three in cmd_adc.toml.
+
+| fault | patch | caught by | result in the CI run of Table 1 |
+|---|---|---|---|
+| layout_missing_contact | drain contacts of sink unit u3 dropped | lvs | caught |
+| logic_short_hold | hold of every trial one cycle short | logic_bench | caught |
+| circuit_dropped_mirror_unit | one of ten output mirror units of cmd_stage dropped | model_dnl | caught |
+| circuit_cascode_bias | output cascodes of cmd_stage on pcomp instead of pcas | model_dnl | caught |
+
 ## 2. Use
 
 Two commands do all set-up on a fresh machine of the project's kind and run
@@ -198,7 +228,11 @@ make test
 ```
 
 CI runs `.ci/run`, which calls `make setup` and `make test` and prints its
-wall and CPU minutes at the end. The run of Table 1 took 38 minutes on 8
+wall and CPU minutes at the end. The run of Table 1 took 87 minutes on 8
+cores and 566.8 CPU-minutes, above the 45-minute limit and the aim of 240
+CPU-minutes. The model bench, which repeats dc_sweep's calibrated sweep,
+costs 38 to 49 CPU-minutes a corner, and sign-off started it last, about
+48 minutes into the run. The run before it, of commit 55ff31b, took 38
 cores and 305.8 CPU-minutes, within the 45-minute limit and above the aim
 of 240 CPU-minutes. The run of commit 3b73caf took 81 minutes and 448.1
 CPU-minutes. Three changes took most of that away. Calibrations for
@@ -207,8 +241,8 @@ supply ramp, the DC sweep's ramp has fewer knots, and noise and
 decision_noise seed .noise with operating points solved under KLU
 (doc/design_notes.rst, Table 2).
 
-Table 4 gives the CPU minutes of each command bench at each corner in the
-run of Table 1, as each bench printed it (`python3 tools/cpu_table.py
+Table 5 gives the CPU minutes of each command bench at each corner in the
+CI run of commit 55ff31b, as each bench printed it (`python3 tools/cpu_table.py
 build/signoff/cmd_adc`). The power bench's runs at 37 C and 1.8 V count
 under their corner, and trim_mc adds up its 30 samples. Benches that print
 no figure (plain decks and the Icarus tests) show a dash. The rest of the
@@ -232,6 +266,11 @@ synthesis and the layout checks.
 | step | 9.2 | 10.0 | 9.7 |
 | trim_mc | 26.9 (30 runs) |  |  |
 | total printed | 296.9 | | |
+
+In the CI run of Table 1, on a fully loaded machine, the model bench
+printed 38.5, 48.5 and 44.1 CPU-minutes at tt, slow_cold and fast_hot,
+and dc_sweep 36.7 at tt and 42.5 at fast_hot. The table of that run is
+not yet written here.
 
 The behavioural model in model/ (doc/model.rst) keeps three records too
 long for CI. The command below writes DNL and INL under mismatch over 200
