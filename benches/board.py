@@ -301,13 +301,17 @@ def fatal_line(log):
     return found.group(0) if found else None
 
 
-def print_cpu():
+def cpu_minutes():
     """CPU minutes of this bench so far, its ngspice runs included."""
     spent = 0.0
     for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
         usage = resource.getrusage(who)
         spent += usage.ru_utime + usage.ru_stime
-    print(f"cpu_minutes = {spent / 60:.2f}")
+    return spent / 60
+
+
+def print_cpu():
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
 def figures(log, names):

@@ -17,7 +17,6 @@ result that cannot be read."""
 import argparse
 import fcntl
 import os
-import resource
 import subprocess
 import sys
 from xml.etree import ElementTree
@@ -25,6 +24,7 @@ from xml.etree import ElementTree
 LOGIC = os.path.join(os.path.dirname(os.path.abspath(__file__)), "logic")
 sys.path.insert(0, LOGIC)
 
+import board         # noqa: E402
 import chain_checks  # noqa: E402
 import icarus        # noqa: E402
 
@@ -122,14 +122,6 @@ def groups(text):
         raise icarus.TestError(f"report: {error}") from error
 
 
-def print_cpu():
-    spent = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        spent += usage.ru_utime + usage.ru_stime
-    print(f"cpu_minutes = {spent / 60:.2f}")
-
-
 # ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
@@ -149,7 +141,7 @@ def main():
         print(f"{group:<8} {passed:4d} passed {failed:4d} failed  {ABOUT[group]}")
         total += failed
     print(f"chips = {chain_checks.CHIPS}")
-    print_cpu()
+    board.print_cpu()
     print(f"failures = {total}")
     return 0
 

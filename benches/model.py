@@ -26,7 +26,6 @@ import dataclasses
 import json
 import math
 import os
-import resource
 import sys
 
 import numpy
@@ -383,15 +382,6 @@ def compare(chip, trims, sweep):
     return max(abs(d) for d in differences), differences, levels
 
 
-def cpu_minutes():
-    """CPU minutes so far, the ngspice runs included."""
-    spent = 0.0
-    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
-        usage = resource.getrusage(who)
-        spent += usage.ru_utime + usage.ru_stime
-    return spent / 60
-
-
 def fit(corner):
     """Block simulations at the corner, then the chip fitted to them."""
 
@@ -400,7 +390,7 @@ def fit(corner):
     stage_text, stage_steps, stage_ramp = stage_deck(corner, False)
     board.run_all(corner, {"trim": trim_text, "follower": follower_deck(corner)}, minutes=20)
     board.run_all(corner, {"stage": stage_text}, minutes=20)
-    print(f"block_cpu_minutes = {cpu_minutes():.2f}")
+    print(f"block_cpu_minutes = {board.cpu_minutes():.2f}")
     follower = fit_follower(corner)
     trim = fit_stage(corner, "trim", trim_steps, trim_ramp, True)
     untrimmed = fit_stage(corner, "stage", stage_steps, stage_ramp, False)
