@@ -12,11 +12,17 @@ controller's synchroniser before the next trial.
 
 It then reads the stage-two threshold, found at the search level by
 bisecting a bench sink on the stage-two input within 1 % of R/2, each step
-starting from a preset, and the stage-one output on the y1 ammeter at x = 0
-(cal asserted, nothing steered). e(1) = y1 / (2 threshold) - 1, after
-calibration and with trim1 at mid-code. It prints e(1) split into the array term (y1 with nothing steered
-against twice y1 at the search level) and the residue (y1 at the search
-level, half-LSB leg on, against the threshold)."""
+starting from a preset, and the stage-one output on the y1 ammeter with cal
+asserted and nothing steered, at x = 0 and with a bench source into the x
+line at 0.4 R, 0.6 R and R. Each branch is the line through its two
+readings, and the fold is where the lines meet. The lower branch ends at
+x = 0, and the upper branch is read as far above the fold. The error of
+each branch is its end output against twice the threshold, less one, after
+calibration and with trim1 at mid-code, and the row takes the worse branch.
+The lower branch's error is split into the array term (y1 with nothing
+steered against twice y1 at the search level) and the residue (y1 at the
+search level, half-LSB leg on, against the threshold). The upper output at
+x = R is printed too, which adds the fold's offset from R/2."""
 
 import os
 import sys
@@ -46,6 +52,9 @@ WINDOW        = 0.01
 STEP          = 5e-6
 STAGE1        = (0, 3, 4, 7)
 
+# Bench source levels into the x line, as fractions of R
+LEVELS        = {"low": 0.4, "high": 0.6, "top": 1.0}
+
 
 # ------------------------------------------------------------------------------
 # Circuit
@@ -68,6 +77,7 @@ def circuit(corner):
         f"xbias vdd 0 iref {bus} ibias_in cmd_bias",
         "xinput vdd 0 vin x_out ibias_in cal cmd_input",
         "vx x_out x_in 0",
+        "ix vdd x_in 0",
         f"xstage1 vdd 0 x_in y1_out b1 {bus} " + " ".join(pins[:7])
         + " " + " ".join(f"steer{u}" for u in range(8)) + " 0 cmd_stage_trim",
         "vy1 y1_out y1_in 0",
@@ -147,7 +157,8 @@ def search(corner, s):
 
 def readings(corner, s):
     """Settled readings after the search: the stage-two threshold at the
-    search level, x = 0, and stage 1 at mid-code."""
+    search level, stage 1 at both ends of the range and at the slope
+    levels, then stage 1 at mid-code."""
     half = corner.vdd / 2
     span = WINDOW * board.R / 2
     s.hold(SETTLE)
@@ -164,14 +175,33 @@ def readings(corner, s):
           f"let bracket_low = low / {span}", f"let bracket_high = high / {span}")
     s.add("alter isink dc = 0", *[set_pin(corner, f"steer{u}", 0) for u in range(8)])
     s.hold(SETTLE)
-    s.add("let y1_cal = vy1#branch[last]")
+    s.add("let y1_cal = vy1#branch[last]", "let x_cal = vx#branch[last]")
+    range_points(s, "cal")
     s.add("let mid_code = 32", *set_trim(corner, "mid_code"), set_pin(corner, "half1", 0))
     s.hold(SETTLE)
-    s.add("let y1_raw = vy1#branch[last]")
-    s.add('echo "search_code1 = $&code"', 'echo "y1_cal_a = $&y1_cal"',
-          'echo "y1_search_a = $&y1_search"', 'echo "y1_raw_a = $&y1_raw"',
+    s.add("let y1_raw = vy1#branch[last]", "let x_raw = vx#branch[last]")
+    range_points(s, "raw", ("top",))
+    s.add('echo "search_code1 = $&code"', 'echo "y1_search_a = $&y1_search"',
           'echo "threshold_a = $&threshold"', 'echo "bracket_low = $&bracket_low"',
           'echo "bracket_high = $&bracket_high"')
+    for state in ("cal", "raw"):
+        s.add(f'echo "y1_{state}_a = $&y1_{state}"', f'echo "x_{state}_a = $&x_{state}"')
+    for state, names in (("cal", LEVELS), ("raw", ("top",))):
+        for name in names:
+            s.add(f'echo "y1_{state}_{name}_a = $&y1_{state}_{name}"',
+                  f'echo "x_{state}_{name}_a = $&x_{state}_{name}"')
+
+
+def range_points(s, state, names=tuple(LEVELS)):
+    """y1 and the whole x-line current at each bench source level, then the
+    source off again. The follower's share, read on the x ammeter, is added
+    to the source's."""
+    for name in names:
+        s.add(f"alter ix dc = {LEVELS[name] * board.R:.6e}")
+        s.hold(SETTLE)
+        s.add(f"let y1_{state}_{name} = vy1#branch[last]",
+              f"let x_{state}_{name} = vx#branch[last] + {LEVELS[name] * board.R:.6e}")
+    s.add("alter ix dc = 0")
 
 
 def control(corner):
@@ -188,7 +218,7 @@ def deck(corner):
 {circuit(corner)}
 .options gmin=1e-15 klu
 .control
-save vy1#branch v(b2)
+save vy1#branch vx#branch v(b2)
 {control(corner)}
 .endc
 .end
@@ -199,29 +229,88 @@ save vy1#branch v(b2)
 # Main
 # ------------------------------------------------------------------------------
 
+class BenchError(Exception):
+    pass
+
+
+def line(first, second):
+    """Offset and slope of the line through two (x, y1) points."""
+    (x0, y0), (x1, y1) = first, second
+    if x1 == x0:
+        raise BenchError("two readings at the same x")
+    slope = (y1 - y0) / (x1 - x0)
+    return y0 - slope * x0, slope
+
+
+def branch_errors(found, reference=board.R):
+    """Errors of both branches from the bench's readings, in fractions.
+
+    Each branch is the line through its two readings, and the fold is where
+    the two lines meet. The lower branch ends at x = 0. The upper branch is
+    read at the same distance above the fold, at twice the fold's x, so
+    that the fold's own offset from R/2, a reference error of the sink
+    array, stays out of both. Each error is the end output over twice the
+    stage-two threshold, less one. The raw upper end is carried from its
+    x = R reading along the calibrated upper line, and the raw lower end
+    from its x = 0 reading along the calibrated lower line, since the
+    carries are short."""
+    threshold = found["threshold_a"]
+    if not 0.45 * reference < threshold < 0.55 * reference:
+        raise BenchError(f"stage-two threshold {threshold:.4e} A is off its range")
+    if found["bracket_low"] <= -0.999 or found["bracket_high"] >= 0.999:
+        raise BenchError(f"stage-two threshold beyond {WINDOW * 100:.1f} % of the search level")
+    point = {name: (found[f"x_cal_{name}_a"], found[f"y1_cal_{name}_a"]) for name in LEVELS}
+    offset_low, slope_low = line((found["x_cal_a"], found["y1_cal_a"]), point["low"])
+    offset_high, slope_high = line(point["high"], point["top"])
+    if not slope_low < 0 < slope_high:
+        raise BenchError(f"branch slopes {slope_low:.4g} and {slope_high:.4g} show no fold")
+    fold = (offset_low - offset_high) / (slope_high - slope_low)
+    if not 0.4 * reference < fold < 0.6 * reference:
+        raise BenchError(f"fold at {fold:.4e} A is off its range")
+    end_low = offset_low
+    end_high = offset_high + slope_high * 2 * fold
+    raw_low = found["y1_raw_a"] - slope_low * found["x_raw_a"]
+    raw_high = (found["y1_raw_top_a"]
+                + slope_high * (2 * fold - found["x_raw_top_a"]))
+    top = offset_high + slope_high * reference
+    errors = {
+        "low":      end_low / (2 * threshold) - 1,
+        "high":     end_high / (2 * threshold) - 1,
+        "raw_low":  raw_low / (2 * threshold) - 1,
+        "raw_high": raw_high / (2 * threshold) - 1,
+        "top":      top / (2 * threshold) - 1,
+        "fold":     fold / (reference / 2) - 1,
+        "residue":  found["y1_search_a"] / threshold - 1,
+        "array":    end_low / (2 * found["y1_search_a"]) - 1,
+    }
+    errors["worst"] = max(abs(errors["low"]), abs(errors["high"]))
+    return errors
+
+
 def main():
     corner = board.Corner()
     log = board.run(corner, "trim_mc", deck(corner), minutes=40)
-    found = board.figures(log, ["search_code1", "y1_cal_a", "y1_search_a", "y1_raw_a",
-                                "threshold_a", "bracket_low", "bracket_high"]
-                          + [f"trial{n}_b2_v" for n in range(1, 7)])
-    threshold = found["threshold_a"]
-    if not 0.45 * board.R < threshold < 0.55 * board.R:
-        sys.exit(f"trim_mc: stage-two threshold {threshold:.4e} A is off its range")
-    if found["bracket_low"] <= -0.999 or found["bracket_high"] >= 0.999:
-        sys.exit(f"trim_mc: stage-two threshold beyond {WINDOW * 100:.1f} % of the search level")
-    error_cal = found["y1_cal_a"] / (2 * threshold) - 1
-    error_raw = found["y1_raw_a"] / (2 * threshold) - 1
-    residue = found["y1_search_a"] / threshold - 1
-    array = found["y1_cal_a"] / (2 * found["y1_search_a"]) - 1
+    names = (["search_code1", "y1_search_a", "threshold_a", "bracket_low", "bracket_high"]
+             + [f"{q}_{s}_a" for q in ("y1", "x") for s in ("cal", "raw")]
+             + [f"{q}_cal_{n}_a" for q in ("y1", "x") for n in LEVELS]
+             + ["y1_raw_top_a", "x_raw_top_a"] + [f"trial{n}_b2_v" for n in range(1, 7)])
+    found = board.figures(log, names)
+    try:
+        errors = branch_errors(found)
+    except BenchError as error:
+        sys.exit(f"trim_mc: {error}")
 
     print(f"trim1_code = {int(found['search_code1'])}")
-    print(f"threshold_na = {threshold * 1e9:.5f}")
-    print(f"gain_error_pct = {abs(error_cal) * 100:.4f}")
-    print(f"gain_error_signed_pct = {error_cal * 100:.4f}")
-    print(f"raw_gain_error_pct = {error_raw * 100:.4f}")
-    print(f"array_term_pct = {array * 100:.4f}")
-    print(f"residue_pct = {residue * 100:.4f}")
+    print(f"threshold_na = {found['threshold_a'] * 1e9:.5f}")
+    print(f"gain_error_pct = {errors['worst'] * 100:.4f}")
+    print(f"gain_error_low_pct = {errors['low'] * 100:.4f}")
+    print(f"gain_error_high_pct = {errors['high'] * 100:.4f}")
+    print(f"raw_gain_error_pct = {errors['raw_low'] * 100:.4f}")
+    print(f"raw_gain_error_high_pct = {errors['raw_high'] * 100:.4f}")
+    print(f"array_term_pct = {errors['array'] * 100:.4f}")
+    print(f"residue_pct = {errors['residue'] * 100:.4f}")
+    print(f"top_error_pct = {errors['top'] * 100:.4f}")
+    print(f"fold_offset_pct = {errors['fold'] * 100:.4f}")
     board.print_cpu()
 
 

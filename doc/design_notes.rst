@@ -327,6 +327,42 @@ Table 1 lists each failure met in the circuits, its cause and its fix.
        upper branch needs a calibration of its own or an inverting mirror
        of another kind. DNL under mismatch is not run, and the nominal
        corners carry no mismatch.
+   * - Stage-one gain above R/2 off by up to 10.7 % after calibration
+     - The excess leaves the summing node through the NMOS diode and its
+       copy, single devices of 1/4 in weak inversion, so their threshold
+       mismatch sets the upper branch's gain. The trim leg scales both
+       branches alike, and every search injects a level below R/2, so no
+       search sees the upper branch. trim_mc over 30 samples at tt with the
+       stage extracted (own run) reads the upper branch from -9.99 % to
+       +10.69 % (5.6 % sigma) and the lower branch within 0.241 %.
+     - Open after three attempts, none kept, and the cell is unchanged.
+       (1) Diode and copy of 20 segments of 1/20 each, 400 um2 in strong
+       inversion. The pair alone, 30 instances at tt with mismatch, holds
+       its ratio to 0.13 % (1 sigma) at 50 nA, and its diode sits at
+       1.03 V at slow_cold below a summing node at 1.28 V. But the excess
+       alone charges its 6.8 pF of gate, so one stage stepped from 0.236 R
+       to 0.736 R settled within 0.5 nA in 213 us against 9.8 us, and not
+       within 500 us after the step back, against 17.7 us (own runs,
+       schematic). (2) Diode and copy of 2 x 1/20 with R/16 standing in
+       both, fed by two matched PMOS sources on pcomp. The stage fell in
+       14.7 us, but trim_mc over 10 samples read the lower branch up to
+       -1.63 % and the upper up to -2.51 %, because the standing current's
+       copy error and the sources' mismatch form an offset that the
+       search turns into gain error (own run, schematic). (3) Diode and
+       copy of 2 x 0.7/20, 28 um2 each. The step bench at tt read 0 LSB as
+       the unchanged cell does, with the fall settling in 67 us against
+       59 us, but trim_mc over 10 samples read the upper branch from
+       -2.52 % to +1.87 % (1.26 % sigma, own runs, schematic). At these
+       currents a pair matched to 0.1 % is about a hundred times the
+       present gate area, so matching alone cannot hold the row without
+       slowing every stage's upper branch. A calibration of stage 1's
+       upper branch needs a source above R/2 on its summing node, which
+       the sink-only injector cannot give: for example a PMOS injector of
+       R/4 trimmed first on the calibrated lower branch, then used with
+       all eight units steered off to trim a leg on the copy. Its two
+       added searches fit the ready row only with trials of 4 cycles
+       (analysis only, not simulated). stage1_gain_error stands in
+       signoff/pending.
 
 2. Simulation and benches
 =========================
@@ -708,6 +744,14 @@ Table 2 lists each failure met in the benches and the simulator.
        ports (own run of the power bench at tt).
      - The writer takes the RTL's port order from the Makefile, and the
        power bench fails unless the netlist lists its ports in that order.
+   * - trim_mc met the stage-one row with the upper branch 10 % off
+     - The bench read the stage's error from y1 at x = 0 only, the end of
+       the lower branch, so no sample drove x above R/2.
+     - A bench source into the x line sets 0.4 R, 0.6 R and R after the
+       search. Each branch is the line through its two readings, and the
+       upper branch is read as far above the fold as x = 0 lies below it,
+       which keeps the sink array's offset from R/2 out of the gain. The
+       row takes the worse branch, and the output at x = R is printed too.
    * - Model bench stopped at slow_cold
      - The follower block simulation ramped the input up to 1.35 V only.
        The follower's range moved up by 0.1 V with its standing shunt

@@ -78,13 +78,16 @@ def frequency(folder):
     write_summary(folder, "frequency", {f"sndr_{v}hz_db": round(s, 3) for v, s in rows})
 
 
-def stage_one_error(chip, trims):
-    """Residual stage-one gain error as the specification reads it: y1 at
-    x = 0 with nothing steered, over twice the stage-two threshold current,
-    less one."""
+def stage_one_errors(chip, trims):
+    """Residual stage-one gain errors (lower, upper) as trim_mc reads them:
+    y1 at x = 0 and at twice the fold, with nothing steered, each over
+    twice the stage-two threshold current, less one."""
     first, second = chip.stage(1), chip.stage(2)
-    y1, _, _ = equations.settled(first, 0.0, trims[0], 1, 0)
-    return y1 / (2 * (equations.reference(second) + second.threshold)) - 1
+    target = 2 * (equations.reference(second) + second.threshold)
+    fold = equations.reference(first)
+    lower, _, _ = equations.settled(first, 0.0, trims[0], 1, 0)
+    upper, _, _ = equations.settled(first, 2 * fold, trims[0], 1, 0)
+    return lower / target - 1, upper / target - 1
 
 
 def calibration(folder, count):
@@ -92,17 +95,23 @@ def calibration(folder, count):
     rows = []
     for index, chip in enumerate(chips.draw(SEED, count)):
         trims = search.timed_search(chip, VIN_SEARCH)
-        rows.append((index, *trims, stage_one_error(chip, trims) * 100))
+        lower, upper = stage_one_errors(chip, trims)
+        rows.append((index, *trims, lower * 100, upper * 100))
         if (index + 1) % PROGRESS == 0 or index + 1 == count:
-            worst = max(abs(r[4]) for r in rows)
+            worst = max(max(abs(r[4]), abs(r[5])) for r in rows)
             print(f"calibration: {index + 1}/{count} chips, worst residual {worst:.3f} %", flush=True)
     with open(os.path.join(folder, "calibration.csv"), "w") as handle:
-        handle.write("chip,trim1,trim2,trim3,stage1_gain_error_pct\n")
+        handle.write("chip,trim1,trim2,trim3,stage1_gain_error_low_pct,stage1_gain_error_high_pct\n")
         for row in rows:
-            handle.write(f"{row[0]},{row[1]},{row[2]},{row[3]},{row[4]:.4f}\n")
-    errors = numpy.array([r[4] for r in rows])
-    summary = {"chips": count, "stage1_gain_error_abs_max_pct": float(numpy.max(numpy.abs(errors))),
-               "stage1_gain_error_sigma_pct": float(numpy.std(errors)),
+            handle.write(f"{row[0]},{row[1]},{row[2]},{row[3]},{row[4]:.4f},{row[5]:.4f}\n")
+    lower = numpy.array([r[4] for r in rows])
+    upper = numpy.array([r[5] for r in rows])
+    worst = numpy.maximum(numpy.abs(lower), numpy.abs(upper))
+    summary = {"chips": count, "stage1_gain_error_abs_max_pct": float(numpy.max(worst)),
+               "stage1_gain_error_low_abs_max_pct": float(numpy.max(numpy.abs(lower))),
+               "stage1_gain_error_high_abs_max_pct": float(numpy.max(numpy.abs(upper))),
+               "stage1_gain_error_low_sigma_pct": float(numpy.std(lower)),
+               "stage1_gain_error_high_sigma_pct": float(numpy.std(upper)),
                "trim1_range": f"{min(r[1] for r in rows)} to {max(r[1] for r in rows)}",
                "trim2_range": f"{min(r[2] for r in rows)} to {max(r[2] for r in rows)}",
                "trim3_range": f"{min(r[3] for r in rows)} to {max(r[3] for r in rows)}",

@@ -266,3 +266,21 @@ def test_wrong_preset_line_changes_the_trims(monkeypatch):
     monkeypatch.setattr(search, "PRESET", (0b010, 0b100, 0b001))
     wrong = [search.timed_search(c, 0.8) for c in drawn]
     assert any(a != b for a, b in zip(right, wrong))
+
+
+# ------------------------------------------------------------------------------
+# Calibration record
+# ------------------------------------------------------------------------------
+
+def test_record_reads_the_upper_branch_error_and_its_sign():
+    from model import records
+    chip = ideal_chip()
+    lower, upper = records.stage_one_errors(chip, IDEAL)
+    assert lower == pytest.approx(0, abs=1e-6)
+    assert upper == pytest.approx(0, abs=1e-6)
+    for ratio in (1.012, 0.99, 2.0):
+        stage = dataclasses.replace(chip.stages[0], upper_ratio=ratio)
+        bent = dataclasses.replace(chip, stages=[stage] + list(chip.stages[1:]))
+        lower, upper = records.stage_one_errors(bent, IDEAL)
+        assert lower == pytest.approx(0, abs=1e-6)
+        assert upper == pytest.approx(ratio - 1, rel=1e-3)

@@ -67,7 +67,11 @@ def main():
     # calibration
     table = rows(records, "calibration")
     figure, axes = plot.subplots(figsize=SIZE)
-    axes.hist([float(r["stage1_gain_error_pct"]) for r in table], bins=30)
+    axes.hist([[float(r["stage1_gain_error_low_pct"]) for r in table],
+               [float(r["stage1_gain_error_high_pct"]) for r in table]],
+              bins=30, label=["below R/2", "above R/2"])
+    axes.axvspan(-0.4, 0.4, color="green", alpha=0.1, label="limit")
+    axes.legend()
     axes.set_xlabel("residual stage-one gain error (%)")
     axes.set_ylabel("chips")
     axes.set_title(f"Model calibration under mismatch, {len(table)} chips")
