@@ -146,8 +146,9 @@ Table 1 lists each finding, its fix and the test or run that covers it.
        then held 4 cycles; trim_mc runs that schedule.
      - trim_mc runs the controller's own schedule on bias, follower, stage 1,
        stage 2 and a load, and prints the array term and the residue apart.
-       In the CI run of commit 3b73caf, with stages 1 and 2 extracted, the
-       worst of 30 samples is 0.241 %. Held.
+       In an own run on commit d4e96be, with stages 1 and 2 extracted,
+       the branch below R/2 holds 0.241 % at worst of 30 samples. Held for
+       the schedule. The row itself is open above R/2 (R23).
    * - R13
      - serious
      - Start-up of 1.40 ms to 1.57 ms against 1 ms, and the wait began the
@@ -266,3 +267,9 @@ Table 1 lists each finding, its fix and the test or run that covers it.
        7e202aa met DNL 0.5 LSB at every corner on the schematic. The rate
        steps are gone. With the drawn stages extracted the CI run of commit
        55ff31b reads at most 0.76 LSB (R19). Held for the 0.9 LSB row.
+   * - R23
+     - serious
+     - Stage one's upper branch is never calibrated and spreads 6 %.
+     - Open after three attempts. It needs an injector above R/2.
+     - trim_mc reads both branches, 10.69 % worst of 30 (run of R12).
+       Pending.

@@ -194,7 +194,7 @@ MODEL_CHIP names. make model-plots draws them into doc/.
      - trim codes and the residual stage-one gain error of every chip
 
 Table 5 gives the records of one run of `make model-records` on commit
-a29eee5, with the 200 chips drawn around the chip (MODEL_CHIP) that the
+d4e96be, with the 200 chips drawn around the chip (MODEL_CHIP) that the
 model_blocks bench fitted at tt in an own run of
 `signoff sim signoff/cmd_adc.toml model_blocks --corner tt` on the same
 commit. Every figure comes from the model. The chips carry the spreads of
@@ -219,17 +219,21 @@ them, as stage_mc measured it.
      - 48.5 dB to 48.8 dB
    * - SNDR at 31, 100, 200 and 500 Hz
      - 48.3, 45.5, 41.4 and 33.8 dB
-   * - residual stage-one gain error, worst chip
+   * - residual stage-one gain error below R/2, worst chip
      - 0.589 %
+   * - residual stage-one gain error above R/2, worst chip (sigma)
+     - 19.35 % (6.11 %)
    * - trim codes at an end of their range
      - 0
 
 The linearity under mismatch misses the DNL rows in most chips, because
 the upper branch of every stage spreads by 6 % and no search trims it
 (raw_gain_mismatch in signoff/pending). The SNDR falls above about 50 Hz
-through the fold lag of the stage mirrors. The residual stage-one gain
-error of the worst model chip is above the 0.4 % that trim_mc meets on
-transistors over its 30 samples. The plots below are drawn by `make
+through the fold lag of the stage mirrors. The calibration record reads
+stage 1 as trim_mc does, at x = 0 below the fold and as far above it.
+Below R/2 the worst chip is 0.589 %, and above R/2 the untrimmed copy
+mirror leaves every chip with its own spread, as trim_mc finds on
+transistors. The plots below are drawn by `make
 model-plots`.
 
 .. image:: model_linearity.png

@@ -33,7 +33,9 @@ the three rows of the drawn stage from `signoff run
 signoff/cmd_stage_trim.toml`). Stages 1 to 3 are drawn and simulated as
 extracted, and the other cells are on the schematic with estimated wire
 loads. Both configurations ended SIGNOFF OPEN, and every row that failed
-stands in signoff/pending.
+stands in signoff/pending. The stage1_gain_error row comes from an own run
+of `signoff sim signoff/cmd_adc.toml trim_mc --corner tt` on commit
+d4e96be, which reads both branches of stage 1.
 
 | row | limit | tt | slow_cold | fast_hot | status |
 |---|---|---|---|---|---|
@@ -51,7 +53,7 @@ stands in signoff/pending.
 | bias_phase_margin (deg, project row) | at least 45 | 70.7 | 66.6 | 72.4 | met, stages 1 to 3 extracted |
 | overload_codes (codes, project row) | at most 0 | 0 | 0 | 0 | met, stages 1 to 3 extracted |
 | decision_noise (%, project row) | at most 0.09 | 0.033 | 0.032 | 0.034 | met, stages 1 to 3 extracted |
-| stage1_gain_error (%, worst of 30 samples) | at most 0.4 | 0.241 | | | met, stages 1 to 3 extracted |
+| stage1_gain_error (%, worse branch, worst of 30 samples) | at most 0.4 | 10.686 | | | missed on the branch above R/2 (0.241 below it), stages 1 and 2 extracted, pending |
 | threshold_mismatch (pA, 12 samples, project row) | at most 25 | 61.8 | | | missed, pending |
 | raw_gain_mismatch (%, 12 samples, project row) | at most 0.5 | 14.9 | | | missed, pending |
 | comparator_threshold (pA, cmd_stage_trim) | at most 25 | 1.81 | 1.45 | 2.20 | met on the mixed netlist, pending until every cell is drawn |
@@ -107,6 +109,17 @@ the summing node moves only 0.14 mV per pA at the fold, against 1.3 to
 gains of stages 4 to 7 miss their 0.5 % budget by far, because the upper
 branch inverts its excess through a weak-inversion NMOS diode and copy of
 4 um2 each (doc/design_notes.rst). Both rows stand in signoff/pending.
+
+trim_mc reads stage 1 after search 1 at both ends of its range, with cal
+asserted and nothing steered. The branch below R/2 ends at x = 0, and a
+bench source into the x line reads the branch above R/2 as far above the
+fold. Over the 30 samples the branch below R/2 holds -0.180 % to
++0.241 %, and the branch above it reads -10.08 % to +10.69 % (5.6 %
+sigma). The upper branch passes the same weak-inversion NMOS diode and
+copy, and every search injects a level below R/2, so no search trims it.
+A pair matched well enough is slow, and a standing current in it moves
+the lower branch (doc/design_notes.rst, Table 1). The row stands in
+signoff/pending.
 
 The DC sweep ramps at 20 us per LSB plus 64 us per LSB divided by the
 distance in LSB from each fold of stages 1 to 3, so the chain's lag in LSB

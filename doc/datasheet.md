@@ -66,7 +66,9 @@ Table 3 gives the characteristics at the three corners of CI-RUN: tt (tt,
 1.8 V, 37 C), slow_cold (ss, 1.7 V, 0 C, resistors and capacitors high) and
 fast_hot (ff, 1.9 V, 70 C, resistors and capacitors low). Power is taken
 at 1.8 V and 37 C with each corner's process. The least and greatest
-columns are over the three corners.
+columns are over the three corners. The stage-one gain errors come from an
+own run of trim_mc on commit d4e96be. The limit of 0.4 % holds below R/2
+and is missed above R/2, as section 6 explains.
 
 | parameter | conditions | least | tt | greatest | unit | view |
 |---|---|---|---|---|---|---|
@@ -80,7 +82,8 @@ columns are over the three corners.
 | input-referred noise | 0.5 Hz to 500 Hz, tt and slow_cold | 0.240 | 0.240 | 0.291 | mV rms | extracted stages |
 | follower phase margin | worst over the range | 72.1 | 72.6 | 73.5 | deg | schematic |
 | bias loop phase margin | iref loop | 66.6 | 70.7 | 72.4 | deg | extracted stages |
-| stage-one gain error after calibration | 30 mismatch samples at tt | | 0.241 | | % | extracted stages |
+| stage-one gain error after calibration, below R/2 | 30 mismatch samples at tt | | 0.241 | | % | extracted stages |
+| stage-one gain error after calibration, above R/2 | 30 mismatch samples at tt | | 10.69 | | % | extracted stages |
 | comparator threshold, cmd_stage_trim | both sweep directions | 1.45 | 1.81 | 2.20 | pA | extracted cell |
 | summing-node capacitance, cmd_stage_trim | at the trip point | 64.3 | 64.4 | 66.5 | fF | extracted cell |
 
@@ -144,9 +147,14 @@ with the whole chain and the controller acting in co-simulation.
 | ready after the supply crosses 1.6 V, ms | at most 6 | 5.627 | 5.627 | 5.628 |
 | step settling error 100 us after a near-half-scale step, LSB | at most 1 | 1 | 0 | 1 |
 
-The residual stage-one gain error after calibration is at most 0.241 %
-over 30 fixed-seed mismatch samples at tt (trim_mc in CI-RUN, on the
-controller's own schedule), against 0.4 %.
+The residual stage-one gain error after calibration misses its 0.4 %
+limit above R/2. Over 30 fixed-seed mismatch samples at tt, the branch
+below R/2 holds 0.241 % at worst and the branch above R/2 reads up to
+10.69 % (5.6 % sigma), from an own run of trim_mc on commit d4e96be
+with stages 1 and 2 extracted, on the controller's own schedule. Every
+search injects a level below R/2, so calibration trims the lower branch
+only, and the upper branch keeps the spread of its NMOS copy mirror. The
+same holds for stages 2 and 3.
 
 ## 7. Noise
 
