@@ -3,7 +3,8 @@
 pigeon-fold is an 8-bit continuous-time analog-to-digital converter macro for
 the always-on cardiac sensing channel of an implant. It converts signals up to
 500 Hz with no sample-and-hold and no conversion clock, draws at most 14 uW
-from one 1.7 V to 1.9 V supply, and calibrates itself at every power-up.
+from one 1.7 V to 1.9 V supply with the input within its range, and
+calibrates itself at every power-up.
 
 An input follower turns the input voltage into a current x from 0 to
 R = 100 nA. Eight current-mode stages follow, each computing

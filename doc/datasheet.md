@@ -55,7 +55,7 @@ Table 2 gives the pins of cmd_adc (cells/cmd_adc.spice).
 | vin | input | input voltage, range set at each corner by the degeneration |
 | iref | input | 100 nA reference current sunk by the macro |
 | clk | input | 32.768 kHz, used by calibration only |
-| por_n | input | power-on reset, active low |
+| por_n | input | power-on reset, active low, to rise with clk running within 0.53 ms of the supply crossing 1.6 V for ready within 6 ms |
 | gray[7:0] | output | reflected Gray code, MSB from stage 1 |
 | code[7:0] | output | binary code |
 | ready | output | high once calibration has finished |
@@ -132,13 +132,15 @@ A trial lasts 7 cycles. In its first cycle the new code is applied while
 the summing node of the stage that is read is preset to the comparator's
 trip point. The node is then held for 4 cycles (122 us), and the
 comparator is read through a two-flop synchroniser. Ready rises 178 cycles
-after por_n. The benches release por_n 0.2 ms after the supply crosses
-1.6 V.
+of clk (5.43 ms) after the first clock edge after por_n rises.
 
 Table 6 gives the timing in CI-RUN. Start-up is the time from the supply
 crossing 1.6 V until every bias line and the follower's output settle,
 with the whole chain on transistors. Ready comes from the supply ramp
-with the whole chain and the controller acting in co-simulation.
+with the whole chain and the controller acting in co-simulation, and the
+benches release por_n 0.2 ms after the supply crosses 1.6 V. For ready to
+come within 6 ms, por_n must rise, with clk running, within 0.53 ms of
+the supply crossing 1.6 V (6 ms less 179 clock periods).
 
 | figure | limit | tt | slow_cold | fast_hot |
 |---|---|---|---|---|
@@ -185,8 +187,12 @@ end of the range at the corner's own supply and temperature.
 | codes held at 0 and 255 in overload | | yes | yes | yes |
 | recovery from 0.2 V below the range to within 1 LSB of code 8, us | | 113.5 | 110.8 | 117.9 |
 
-The output clamp of cmd_input holds x at about 1.1 R above the range, so
-an overload stays within the 14 uW of the power row at every corner.
+The output clamp of cmd_input holds x at about 1.1 R above the range.
+Every stage doubles the excess of x over R, so the power above the range
+follows the clamp level and the trims that calibration finds. Table 7's
+overload figures hold for trims at mid-code with the half-LSB legs on and
+no mismatch, the overload bench's own condition. The 14 uW of the power
+row is not guaranteed in overload.
 
 ## 9. Dynamic performance
 
