@@ -44,7 +44,9 @@ def main():
     corner = board.Corner()
     if corner.vdd <= CROSSING:
         sys.exit("startup: the corner's supply does not reach the crossing level")
-    board.run(corner, "startup", deck(corner))
+    # match the 60 minutes of signoff/cmd_adc.toml, since board's default 30
+    # stopped fast_hot in loaded CI runs
+    board.run(corner, "startup", deck(corner), minutes=60)
     columns = measure.read_table(os.path.join(corner.folder, "startup.dat"), 2 + len(BIAS_NETS))
     times, supply, x = columns[0], columns[1], columns[2]
     crossing = measure.crossing_time(times, supply, CROSSING)

@@ -745,14 +745,16 @@ Table 2 lists each failure met in the benches and the simulator.
      - The writer takes the RTL's port order from the Makefile, and the
        power bench fails unless the netlist lists its ports in that order.
    * - startup at fast_hot ran out of time in the CI runs of commits
-       1ba603a and a96cbed
-     - The bench had the default 30 minutes of wall time, then 20. Alone it
-       takes 18.8 CPU-minutes and 18.9 minutes at fast_hot and reads
-       881.5 us as before (own run), but beside the longest benches, with
+       1ba603a, a96cbed and 2e459c2
+     - Alone the bench takes 18.8 CPU-minutes and 18.9 minutes at fast_hot
+       and reads 881.5 us (own run), but beside the longest benches, with
        nine ngspice runs of about 2 GB each sharing the machine, it did not
-       end within either. A bench's minutes in signoff/cmd_adc.toml is its
-       wall time as given, not a multiple of the default.
-     - The bench has 60 minutes.
+       end in time. Two limits stopped it. signoff/cmd_adc.toml gave the
+       bench the default 30 minutes of wall time, then 20 in a96cbed, and
+       the bench's own ngspice run kept board's default of 30 minutes after
+       the file gave 60 in 9cf5195.
+     - The bench has 60 minutes in signoff/cmd_adc.toml, and startup.py
+       gives its ngspice run the same 60.
    * - trim_mc met the stage-one row with the upper branch 10 % off
      - The bench read the stage's error from y1 at x = 0 only, the end of
        the lower branch, so no sample drove x above R/2.
