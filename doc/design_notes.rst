@@ -747,9 +747,9 @@ Table 2 lists each failure met in the benches and the simulator.
    * - startup at fast_hot ran out of time in the CI runs of commits
        1ba603a, a96cbed and 2e459c2
      - Alone the bench takes 18.8 CPU-minutes and 18.9 minutes at fast_hot
-       and reads 881.5 us (own run), but beside the longest benches, with
-       nine ngspice runs of about 2 GB each sharing the machine, it did not
-       end in time. Two limits stopped it. signoff/cmd_adc.toml gave the
+       and reads 881.5 us (own run, cmd_stage_trim extracted), but beside
+       the longest benches, with nine ngspice runs of about 2 GB each
+       sharing the machine, it did not end in time. Two limits stopped it. signoff/cmd_adc.toml gave the
        bench the default 30 minutes of wall time, then 20 in a96cbed, and
        the bench's own ngspice run kept board's default of 30 minutes after
        the file gave 60 in 9cf5195.
